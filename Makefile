@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# Makefile   build rules for windowhold_dac
+# ------------------------------------------------------------------------------
+
+COSIM_DIR     := build/cosim
+COSIM_LIBRARY := $(COSIM_DIR)/wh_sequencer_cosim.so
+COSIM_SOURCES := rtl/wh_sequencer.sv rtl/wh_sequencer_cosim.sv
+COSIM_JOBS    := 2
+
+CONFIG        := signoff/windowhold_dac.toml
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_DIR       := build/signoff/windowhold_dac.sim
+PYTHON        ?= python3
+CORNER        ?= tt
+
+# Compiler flags from the environment stay out of the Verilator build, so that
+# no -march=native reaches gcc 12, which miscompiles under it on some hosts.
+unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
+
+.PHONY: all function check test signoff sim headroom cosim clean
+
+# ------------------------------------------------------------------------------
+# Main job: the whole circuit at typical
+# ------------------------------------------------------------------------------
+
+all: function
+
+function: cosim
+	signoff sim $(CONFIG) function --corner tt
+	$(PYTHON) scripts/plot_function.py $(SIM_DIR).function/spec/function/tt/function_waves.txt \
+	    build/function_tt.png
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Single benches while designing
+# ------------------------------------------------------------------------------
+
+sim: cosim
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Amplifier headroom at the ends of the input range, at the two extremes and at
+# the ff, 85 C, 1.6 V crossing.
+headroom:
+	signoff sim $(CONFIG) headroom --corner slow_cold
+	signoff sim $(CONFIG) headroom --corner fast_hot
+	signoff sim $(CONFIG) headroom --corner fast_hot --at vdd=1.6
+
+# ------------------------------------------------------------------------------
+# Sequencer model for d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM_LIBRARY)
+
+# vlnggen names its library after the first .v source and there is none, so
+# it writes .so, which is renamed. It exits 0 on failure, so the old library
+# is removed first and the rename fails if nothing was built.
+$(COSIM_LIBRARY): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so $@
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module wh_sequencer_cosim \
+	    -j $(COSIM_JOBS) $(abspath $(COSIM_SOURCES))
+	mv $(COSIM_DIR)/.so $@
+
+# ------------------------------------------------------------------------------
+# Housekeeping
+# ------------------------------------------------------------------------------
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+windowhold_dac function: writes, periodic refresh and hold with the sequencer
+* ------------------------------------------------------------------------------
+* function.sp   whole circuit through writes, refreshes and holds
+* ------------------------------------------------------------------------------
+* Reset is released at 3.5 us. Code 63 is written at cycle 30 and held through
+* the periodic window 1024 cycles later, then code 4 is written at cycle 1100
+* and held through its own periodic window. Bench logic changes at falling
+* clock edges, and the sequencer samples it at rising ones.
+
+.include spice/windowhold_dac.sp
+.include benches/common/bench_parts.sp
+.include benches/common/sequencer.sp
+.include benches/common/harness.sp
+
+.model wh_sequencer_model d_cosim simulation="$ROOT/build/cosim/wh_sequencer_cosim.so"
+
+* ------------------------------------------------------------------------------
+* Supplies and bench logic
+* ------------------------------------------------------------------------------
+VDD    VDD          0  {vdd}
+VDDB   VDDB         0  {vdd}
+VREG   VREG         0  {vdd}
+VREF   VREF_SOURCE  0  {vref}
+VCLK   CLK_SOURCE   0  pulse(0 {vdd} 0 5n 5n 495n 1u)
+VRST   RST_SOURCE   0  pwl(0 0 3.5u 0 3.505u {vdd})
+
+* code 63 from 29.5 us, code 4 from 1099.5 us
+VCODE0 CODE0 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
+VCODE1 CODE1 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
+VCODE2 CODE2 0 pwl(0 0 29.5u 0 29.505u {vdd})
+VCODE3 CODE3 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
+VCODE4 CODE4 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
+VCODE5 CODE5 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
+VWE    WE    0 pwl(0 0 29.5u 0 29.505u {vdd} 30.5u {vdd} 30.505u 0
++                  1099.5u 0 1099.505u {vdd} 1100.5u {vdd} 1100.505u 0)
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+XH VDD VDDB VREG VREF_SOURCE CLK_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
++  IBIAS_SOURCE IBIAS HOLD EN SAMPLE wh_harness
+VIB IBIAS_SOURCE IBIAS 0
+
+.control
+save v(HOLD) v(EN) v(SAMPLE) v(xh.xdac.aout) v(xh.xdac.tap) v(WE)
++    v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+tran 50n 2.16m 0 200n
+
+* waveform table for the figures
+linearize v(HOLD) v(EN) v(SAMPLE) v(xh.xdac.aout) v(xh.xdac.tap) v(WE)
++         v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
+let hold    = v(HOLD)
+let aout    = v(xh.xdac.aout)
+let tap     = v(xh.xdac.tap)
+let en      = v(EN)
+let sample  = v(SAMPLE)
+let code_we = v(WE)
+let code0   = v(CODE0)
+let code1   = v(CODE1)
+let code2   = v(CODE2)
+let code3   = v(CODE3)
+let code4   = v(CODE4)
+let code5   = v(CODE5)
+set wr_singlescale
+set wr_vecnames
+wrdata function_waves.txt hold aout tap en sample code_we code0 code1 code2 code3 code4 code5
+.endc
+
+.end

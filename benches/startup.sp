@@ -1,0 +1,66 @@
+windowhold_dac startup: supply ramp, reset and a write of code 63
+* ------------------------------------------------------------------------------
+* startup.sp   held output after a supply ramp and first write
+* ------------------------------------------------------------------------------
+* The supplies and the reference ramp from 1 us to 51 us with reset held low.
+* Reset is released at 60.5 us, which opens a window at the reset code, and
+* code 63 is written at cycle 90, 29 cycles later, so that its window has an EN
+* edge of its own. HOLD is read 20 us after that edge and compared with a
+* second copy of the IP that never saw the ramp and keeps SAMPLE high.
+
+.include spice/windowhold_dac.sp
+.include benches/common/bench_parts.sp
+.include benches/common/sequencer.sp
+.include benches/common/harness.sp
+.include benches/common/final_reference.sp
+
+.model wh_sequencer_model d_cosim simulation="$ROOT/build/cosim/wh_sequencer_cosim.so"
+.csparam threshold = {vdd / 2}
+.csparam lsb       = {vref / 64}
+
+* ------------------------------------------------------------------------------
+* Supplies and bench logic
+* ------------------------------------------------------------------------------
+VDD    VDD          0  pwl(0 0 1u 0 51u {vdd})
+VDDB   VDDB         0  pwl(0 0 1u 0 51u {vdd})
+VREG   VREG         0  pwl(0 0 1u 0 51u {vdd})
+VREF   VREF_SOURCE  0  pwl(0 0 1u 0 51u {vref})
+VCLK   CLK_SOURCE   0  pulse(0 {vdd} 0 5n 5n 495n 1u)
+VRST   RST_SOURCE   0  pwl(0 0 60.5u 0 60.505u {vdd})
+
+VCODE0 CODE0 0 pwl(0 0 89.5u 0 89.505u {vdd})
+VCODE1 CODE1 0 pwl(0 0 89.5u 0 89.505u {vdd})
+VCODE2 CODE2 0 pwl(0 0 89.5u 0 89.505u {vdd})
+VCODE3 CODE3 0 pwl(0 0 89.5u 0 89.505u {vdd})
+VCODE4 CODE4 0 pwl(0 0 89.5u 0 89.505u {vdd})
+VCODE5 CODE5 0 pwl(0 0 89.5u 0 89.505u {vdd})
+VWE    WE    0 pwl(0 0 89.5u 0 89.505u {vdd} 90.5u {vdd} 90.505u 0)
+
+* ------------------------------------------------------------------------------
+* Circuit and final value
+* ------------------------------------------------------------------------------
+XH VDD VDDB VREG VREF_SOURCE CLK_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
++  IBIAS_SOURCE IBIAS HOLD EN SAMPLE wh_harness
+VIB IBIAS_SOURCE IBIAS 0
+
+XFINAL HOLD_FINAL wh_final_reference
+
+.control
+save v(HOLD) v(EN) v(HOLD_FINAL)
+tran 50n 140u 0 100n
+
+meas tran enable     when v(EN)=$&threshold rise=2
+let moment = enable + 20e-6
+meas tran held       find v(HOLD)       at=$&moment
+meas tran final      find v(HOLD_FINAL) at=139.5e-6
+meas tran final_then find v(HOLD_FINAL) at=119.5e-6
+
+let error_lsb       = abs(held - final) / lsb
+let final_drift_lsb = abs(final - final_then) / lsb
+echo "error_lsb = $&error_lsb"
+echo "final_drift_lsb = $&final_drift_lsb"
+let enable_us = enable * 1e6
+echo "enable_us = $&enable_us"
+.endc
+
+.end

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# linearity.py   DNL, endpoint INL and absolute error
+# ------------------------------------------------------------------------------
+"""Static figures from the held voltages that the linearity deck logs.
+
+The deck writes one line 'held CODE VOLTS' per code. The ideal output is
+code x vref / 64, and codes 4 to 63 are judged.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import MeasurementError, corner_parameter, read_tagged_lines, run_directory  # noqa: E402
+
+FIRST_CODE = 4
+LAST_CODE  = 63
+CODES      = 64
+
+
+def held_by_code(rows):
+    held = {}
+    for code, volts in rows:
+        if code != int(code):
+            raise MeasurementError(f"code {code} is not a whole number")
+        code = int(code)
+        if code in held:
+            raise MeasurementError(f"code {code} is logged twice")
+        held[code] = volts
+    missing = [code for code in range(FIRST_CODE, LAST_CODE + 1) if code not in held]
+    if missing:
+        raise MeasurementError(f"codes {missing} have no held voltage")
+    return held
+
+
+def figures(held, vref):
+    if vref <= 0:
+        raise MeasurementError(f"vref {vref} is not positive")
+    codes = range(FIRST_CODE, LAST_CODE + 1)
+    first, last = held[FIRST_CODE], held[LAST_CODE]
+    step = (last - first) / (LAST_CODE - FIRST_CODE)
+    if step <= 0:
+        raise MeasurementError("the held output does not rise from the first to the last code")
+
+    dnl = [(held[code + 1] - held[code]) / step - 1 for code in codes if code < LAST_CODE]
+    inl = [(held[code] - (first + (code - FIRST_CODE) * step)) / step for code in codes]
+    error = [held[code] - code * vref / CODES for code in codes]
+    return {
+        "dnl_lsb":      max(abs(value) for value in dnl),
+        "inl_lsb":      max(abs(value) for value in inl),
+        "abs_error_mv": max(abs(value) for value in error) * 1e3,
+    }
+
+
+def main():
+    try:
+        log = os.path.join(run_directory(), "run.log")
+        held = held_by_code(read_tagged_lines(log, "held", 2))
+        results = figures(held, corner_parameter("vref"))
+    except MeasurementError as problem:
+        print(f"linearity: {problem}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -60,8 +60,8 @@ let index = 0
 while index < 60
   let code   = index + 4
   let moment = 2e-6 + index * 32e-6 + 26e-6
-  meas tran held find v(HOLD) at=$&moment
-  echo "held $&code $&held"
+  meas tran volts find v(HOLD) at=$&moment
+  echo "held $&code $&volts"
   let index = index + 1
 end
 .endc

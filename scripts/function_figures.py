@@ -19,6 +19,8 @@ from waves import (MeasurementError, corner_parameter, crossings, read_table,  #
                    run_directory, value_at)
 
 CODES        = 64
+FIRST_CODE   = 4
+LAST_CODE    = 63
 RESET_CODE   = 0
 PERIOD_US    = 1024.0
 SETTLE_S     = 1e-6
@@ -68,17 +70,20 @@ def figures(table, vdd, vref):
     if not en_rises or not sample_falls:
         raise MeasurementError("the run holds no complete window")
 
+    def code_at(moment):
+        code = RESET_CODE
+        for rise, value in written:
+            if rise <= moment:
+                code = value
+        return code
+
     # held error outside the span from each write to its SAMPLE fall
     excluded = [(rise, next_after(sample_falls, rise, "SAMPLE fall")) for rise, _ in written]
     held_error = 0.0
     for index, moment in enumerate(time):
         if any(start <= moment <= end for start, end in excluded):
             continue
-        code = RESET_CODE
-        for rise, value in written:
-            if rise <= moment:
-                code = value
-        held_error = max(held_error, abs(table["hold"][index] - code * vref / CODES))
+        held_error = max(held_error, abs(table["hold"][index] - code_at(moment) * vref / CODES))
 
     # least time from SAMPLE falling to EN falling
     sample_lead = min(next_after(en_falls, fall, "EN fall") - fall for fall in sample_falls)
@@ -94,9 +99,14 @@ def figures(table, vdd, vref):
         raise MeasurementError("no two windows follow each other without a write")
     refresh_period = max(periods, key=lambda period: abs(period - PERIOD_US))
 
-    # amplifier output against its tap just before SAMPLE closes the switch
+    # amplifier output against its tap just before SAMPLE closes the switch,
+    # in windows whose code lies in the specified range (the reset code lies
+    # below the amplifier's output floor)
+    ranged = [rise for rise in sample_rises if FIRST_CODE <= code_at(rise) <= LAST_CODE]
+    if not ranged:
+        raise MeasurementError("no window holds a code of the specified range")
     aout_error = max(abs(value_at(time, table["aout"], rise - BEFORE_S) - value_at(time, table["tap"], rise - BEFORE_S))
-                     for rise in sample_rises)
+                     for rise in ranged)
 
     # movement of HOLD through each periodic window that no write restarts
     glitches = []

@@ -60,7 +60,8 @@ def synthetic_run(first_glitch=0.002, second_glitch=0.0, hold_error=0.003, write
         columns["time"].append(moment)
         columns["hold"].append(hold)
         columns["tap"].append(code * LSB)
-        columns["aout"].append(code * LSB + 0.001 * (en > 0) + 0.009 * (sample > 0))
+        offset = 0.001 if code else 0.0047
+        columns["aout"].append(code * LSB + offset * (en > 0) + 0.009 * (sample > 0))
         columns["en"].append(en)
         columns["sample"].append(sample)
         columns["code_we"].append(VDD if strobe else 0.0)

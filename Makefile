@@ -17,7 +17,7 @@ CORNER        ?= tt
 # no -march=native reaches gcc 12, which miscompiles under it on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all function check test signoff sim headroom cosim clean
+.PHONY: all function figures check test signoff sim headroom cosim clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -29,6 +29,12 @@ function: cosim
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) scripts/plot_function.py $(SIM_DIR).function/spec/function/tt/function_waves.txt \
 	    build/function_tt.png
+
+# The README plot is refreshed from this run after a change
+# that moves it.
+figures: function
+	mkdir -p doc/figures
+	cp build/function_tt.png doc/figures/function_tt.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

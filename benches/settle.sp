@@ -24,7 +24,6 @@ VDD    VDD          0  {vdd}
 VDDB   VDDB         0  {vdd}
 VREG   VREG         0  {vdd}
 VREF   VREF_SOURCE  0  {vref}
-VCLK   CLK_SOURCE   0  pulse(0 {vdd} 0 5n 5n 495n 1u)
 VRST   RST_SOURCE   0  pwl(0 0 3.5u 0 3.505u {vdd})
 
 * code 4 from 29.5 us, code 63 from 69.5 us
@@ -40,7 +39,7 @@ VWE    WE    0 pwl(0 0 29.5u 0 29.505u {vdd} 30.5u {vdd} 30.505u 0
 * ------------------------------------------------------------------------------
 * Circuit and final value
 * ------------------------------------------------------------------------------
-XH VDD VDDB VREG VREF_SOURCE CLK_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
+XH VDD VDDB VREG VREF_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
 +  IBIAS_SOURCE IBIAS HOLD EN SAMPLE wh_harness
 VIB IBIAS_SOURCE IBIAS 0
 

@@ -25,7 +25,6 @@ VDD    VDD          0  pwl(0 0 1u 0 51u {vdd})
 VDDB   VDDB         0  pwl(0 0 1u 0 51u {vdd})
 VREG   VREG         0  pwl(0 0 1u 0 51u {vdd})
 VREF   VREF_SOURCE  0  pwl(0 0 1u 0 51u {vref})
-VCLK   CLK_SOURCE   0  pulse(0 {vdd} 0 5n 5n 495n 1u)
 VRST   RST_SOURCE   0  pwl(0 0 60.5u 0 60.505u {vdd})
 
 VCODE0 CODE0 0 pwl(0 0 89.5u 0 89.505u {vdd})
@@ -39,7 +38,7 @@ VWE    WE    0 pwl(0 0 89.5u 0 89.505u {vdd} 90.5u {vdd} 90.505u 0)
 * ------------------------------------------------------------------------------
 * Circuit and final value
 * ------------------------------------------------------------------------------
-XH VDD VDDB VREG VREF_SOURCE CLK_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
+XH VDD VDDB VREG VREF_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
 +  IBIAS_SOURCE IBIAS HOLD EN SAMPLE wh_harness
 VIB IBIAS_SOURCE IBIAS 0
 

@@ -15,8 +15,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import (MeasurementError, corner_parameter, crossings, read_table,  # noqa: E402
-                   run_directory, value_at)
+from waves import (MeasurementError, corner_parameter, crossings, print_figures,  # noqa: E402
+                   read_table, run_directory, value_at)
 
 CODES        = 64
 FIRST_CODE   = 4
@@ -131,16 +131,13 @@ def figures(table, vdd, vref):
     }
 
 
+def measure():
+    table = read_table(os.path.join(run_directory(), "function_waves.txt"))
+    return figures(table, corner_parameter("vdd"), corner_parameter("vref"))
+
+
 def main():
-    try:
-        table = read_table(os.path.join(run_directory(), "function_waves.txt"))
-        results = figures(table, corner_parameter("vdd"), corner_parameter("vref"))
-    except MeasurementError as problem:
-        print(f"function_figures: {problem}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("function_figures", measure)
 
 
 if __name__ == "__main__":

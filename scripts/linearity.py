@@ -12,7 +12,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import MeasurementError, corner_parameter, read_tagged_lines, run_directory  # noqa: E402
+from waves import (MeasurementError, corner_parameter, print_figures, read_tagged_lines,  # noqa: E402
+                   run_directory)
 
 FIRST_CODE = 4
 LAST_CODE  = 63
@@ -53,17 +54,13 @@ def figures(held, vref):
     }
 
 
+def measure():
+    log = os.path.join(run_directory(), "run.log")
+    return figures(held_by_code(read_tagged_lines(log, "held", 2)), corner_parameter("vref"))
+
+
 def main():
-    try:
-        log = os.path.join(run_directory(), "run.log")
-        held = held_by_code(read_tagged_lines(log, "held", 2))
-        results = figures(held, corner_parameter("vref"))
-    except MeasurementError as problem:
-        print(f"linearity: {problem}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("linearity", measure)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ that a bench whose data cannot be read fails instead of printing a figure.
 import math
 import os
 import re
+import sys
 
 
 class MeasurementError(Exception):
@@ -113,3 +114,15 @@ def value_at(time, values, moment):
     span = time[high] - time[low]
     share = 0.0 if span == 0 else (moment - time[low]) / span
     return values[low] + share * (values[high] - values[low])
+
+
+def print_figures(program, measure):
+    """Print the figures that measure() returns as 'name = value', or fail."""
+    try:
+        results = measure()
+    except MeasurementError as problem:
+        print(f"{program}: {problem}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -2,12 +2,17 @@
 * harness.sp   whole circuit with sequencer, bias and gate load
 * ------------------------------------------------------------------------------
 * The deck that includes this file defines wh_sequencer_model at top level and
-* feeds the supplies and bench logic. IB_OUT (the bias source) and IB_IN (the
-* IBIAS pin) are joined in the deck, where the bias current is measured.
+* feeds the supplies, reset and code lines. IB_OUT (the bias source) and IB_IN
+* (the IBIAS pin) are joined in the deck, where the bias current is measured.
 
-.subckt wh_harness VDD VDDB VREG VREF_SOURCE CLK_SOURCE RST_SOURCE
+.subckt wh_harness VDD VDDB VREG VREF_SOURCE RST_SOURCE
 +                  CODE0_SOURCE CODE1_SOURCE CODE2_SOURCE CODE3_SOURCE CODE4_SOURCE CODE5_SOURCE
 +                  WE_SOURCE IB_OUT IB_IN HOLD EN SAMPLE
+
+* ------------------------------------------------------------------------------
+* Bench clock, 1 MHz, rising at whole microseconds
+* ------------------------------------------------------------------------------
+VCLK    CLK_SOURCE    0        pulse(0 {vdd} 0 5n 5n 495n 1u)
 
 * ------------------------------------------------------------------------------
 * Reference and bench logic through real source impedance

@@ -60,7 +60,8 @@ netlists of this revision. Nothing is extracted yet.
        0.3 V/us, SAMPLE rises at cycle 6, and the function bench judges HOLD
        over the whole run, refreshes included.
      - function bench at every corner: aout_error_mv and refresh_glitch_mv,
-       bounded to half an LSB (4.69 mV) by project goals.
+       bounded to half an LSB (4.69 mV) by the rows aout_error and
+       refresh_glitch of the project's own configuration.
      - aout_error_mv: 0.08 mV at tt, 0.32 mV at slow_cold, 0.47 mV at fast_hot. refresh_glitch_mv: 0.18 mV at tt, 0.16 mV at slow_cold, 0.50 mV at fast_hot.
    * - R4
      - Serious
@@ -79,7 +80,8 @@ netlists of this revision. Nothing is extracted yet.
      - The linearity deck drives EN, SAMPLE and SEL from bench sources in
        the sequencer's window timing, and faults aim at short benches.
      - A whole ``signoff run``, its wall clock recorded in the README.
-     - CI_WALL
+     - A whole ``.ci/run`` on a clean clone took 276 s of wall clock on
+       8 cores, 266 s of it in the spec check. No fault is planted yet.
    * - R6
      - Minor
      - A write inside the window that reset release opens restarts it without

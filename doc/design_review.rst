@@ -109,9 +109,12 @@ netlists of this revision. Nothing is extracted yet.
      - The final value comes from a second copy of the IP on supplies of its
        own, at the same corner, with EN and SAMPLE kept high at code 63 and no
        supply ramp. Its drift over its last 20 us is printed as
-       final_drift_lsb.
+       final_drift_lsb and bounded to 0.05 LSB by the rows
+       settle_final_drift and startup_final_drift of the project's own
+       configuration.
      - settle at slow_cold, startup at every corner.
-     - settle.error_lsb 0.0008 LSB at slow_cold, final_drift_lsb 0.
+     - settle.error_lsb 0.0008 LSB at slow_cold, startup.error_lsb at most
+       0.0012 LSB, final_drift_lsb 0 in every run.
 
 2. Runs behind the table
 ------------------------

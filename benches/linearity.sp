@@ -56,10 +56,14 @@ save v(HOLD)
 tran 50n 1.922m 0 200n
 
 * held voltage per code
+* The vector is removed before each measure, so that a measure that fails
+* leaves a line that the measurement script refuses, never the last code's value.
 let index = 0
+let volts = 0
 while index < 60
   let code   = index + 4
   let moment = 2e-6 + index * 32e-6 + 26e-6
+  unlet volts
   meas tran volts find v(HOLD) at=$&moment
   echo "held $&code $&volts"
   let index = index + 1

@@ -72,6 +72,10 @@ XloadS   HOLDS    VDD      wh_gate_load
 
 .control
 save all
++    @m.xcore4.xamp.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]
++    @m.xcore63.xamp.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]
++    @m.xcore4.xamp.xmca.msky130_fd_pr__nfet_01v8[vdsat]
++    @m.xcore63.xamp.xmca.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10n 19.5u
 
 * Measure names must differ from node names (aout4, hold63), because a
@@ -92,6 +96,11 @@ meas tran out_end63    find v(AOUT63)              at=19.45e-6
 meas tran held_end4    find v(HOLD4)               at=19.45e-6
 meas tran held_end63   find v(HOLD63)              at=19.45e-6
 
+meas tran sink_sat4     find @m.xcore4.xamp.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]  at=19.45e-6
+meas tran sink_sat63    find @m.xcore63.xamp.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] at=19.45e-6
+meas tran cascode_sat4  find @m.xcore4.xamp.xmca.msky130_fd_pr__nfet_01v8[vdsat]   at=19.45e-6
+meas tran cascode_sat63 find @m.xcore63.xamp.xmca.msky130_fd_pr__nfet_01v8[vdsat]  at=19.45e-6
+
 * Wake-up from the parked state, just before the switch closes
 meas tran early4       find v(AOUT4)               at=6.49e-6
 meas tran early63      find v(AOUT63)              at=6.49e-6
@@ -109,13 +118,18 @@ meas tran supply_end   find i(VDD)                 at=19.45e-6
 meas tran bias4_end    find i(VIB4)                at=19.45e-6
 meas tran bias63_end   find i(VIB63)               at=19.45e-6
 
-* Figures (plain |Vds|, no Vdsat subtracted)
+* Figures: plain |Vds| for the pair and tail, Vds less Vdsat for the fold
+* sinks and cascodes
 let tail_vsd_c4_v          = vdd_end - tail4
 let tail_vsd_c63_v         = vdd_end - tail63
 let pair_vsd_c4_v          = min(tail4 - folda4, tail4 - foldb4)
 let pair_vsd_c63_v         = min(tail63 - folda63, tail63 - foldb63)
 let cascode_vds_c4_v       = mirror4 - folda4
 let cascode_vds_c63_v      = mirror63 - folda63
+let sink_margin_c4_v       = folda4 - sink_sat4
+let sink_margin_c63_v      = folda63 - sink_sat63
+let cascode_margin_c4_v    = mirror4 - folda4 - cascode_sat4
+let cascode_margin_c63_v   = mirror63 - folda63 - cascode_sat63
 let follow_c4_mv           = abs(out_end4 - tap_low) * 1000
 let follow_c63_mv          = abs(out_end63 - tap_high) * 1000
 let aout_at_sample_c4_lsb  = abs(early4 - tap_low) / lsb
@@ -132,6 +146,10 @@ echo "pair_vsd_c4_v = $&pair_vsd_c4_v"
 echo "pair_vsd_c63_v = $&pair_vsd_c63_v"
 echo "cascode_vds_c4_v = $&cascode_vds_c4_v"
 echo "cascode_vds_c63_v = $&cascode_vds_c63_v"
+echo "sink_margin_c4_v = $&sink_margin_c4_v"
+echo "sink_margin_c63_v = $&sink_margin_c63_v"
+echo "cascode_margin_c4_v = $&cascode_margin_c4_v"
+echo "cascode_margin_c63_v = $&cascode_margin_c63_v"
 echo "follow_c4_mv = $&follow_c4_mv"
 echo "follow_c63_mv = $&follow_c63_mv"
 echo "aout_at_sample_c4_lsb = $&aout_at_sample_c4_lsb"

@@ -12,12 +12,13 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR       := build/signoff/windowhold_dac.sim
 PYTHON        ?= python3
 CORNER        ?= tt
+CORES         ?= 4
 
 # Compiler flags from the environment stay out of the Verilator build, so that
 # no -march=native reaches gcc 12, which miscompiles under it on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all function figures check test signoff sim headroom cosim clean
+.PHONY: all function figures check test signoff sim headroom crossings offset cosim clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -60,11 +61,22 @@ sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Amplifier headroom at the ends of the input range, at the two extremes and at
-# the ff, 85 C, 1.6 V crossing.
+# the ff, 85 C, 1.6 V crossing. The sink and cascode margins read Vdsat by
+# device name, which only the schematic keeps.
 headroom:
-	signoff sim $(CONFIG) headroom --corner slow_cold
-	signoff sim $(CONFIG) headroom --corner fast_hot
-	signoff sim $(CONFIG) headroom --corner fast_hot --at vdd=1.6
+	signoff sim $(CONFIG) headroom --schematic --corner slow_cold --out build/headroom/slow_cold
+	signoff sim $(CONFIG) headroom --schematic --corner fast_hot --out build/headroom/fast_hot
+	signoff sim $(CONFIG) headroom --schematic --corner fast_hot --at vdd=1.6 --out build/headroom/ff_85c_1v6
+
+# Range crossings of each block's shortest benches, and the hold core's error
+# terms over 30 mismatch seeds at slow_cold. Both are recorded in doc/, and
+# neither runs in CI.
+crossings: cosim
+	scripts/crossings.sh $(CORES)
+
+offset:
+	signoff sim $(CONFIG) offset --corner slow_cold --samples 30 -j $(CORES) --out build/offset
+	$(PYTHON) scripts/offset_summary.py build/offset/spec/offset 30
 
 # ------------------------------------------------------------------------------
 # Sequencer model for d_cosim

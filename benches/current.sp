@@ -48,10 +48,15 @@ let finish = enable + 1024e-6
 meas tran supply_avg avg i(VDD)  from=$&enable to=$&finish
 meas tran ref_avg    avg i(VREF) from=$&enable to=$&finish
 meas tran bias_avg   avg i(VIB)  from=$&enable to=$&finish
-let idle_start = finish - 100e-6
-meas tran idle_supply avg i(VDD)  from=$&idle_start to=$&finish
-meas tran idle_ref    avg i(VREF) from=$&idle_start to=$&finish
-meas tran idle_bias   avg i(VIB)  from=$&idle_start to=$&finish
+
+* idle current over 100 us, ending 1 us before the next window's EN edge so
+* that none of that window's wake-up falls inside it
+meas tran next_enable when v(EN)=$&threshold rise=3
+let idle_end   = next_enable - 1e-6
+let idle_start = idle_end - 100e-6
+meas tran idle_supply avg i(VDD)  from=$&idle_start to=$&idle_end
+meas tran idle_ref    avg i(VREF) from=$&idle_start to=$&idle_end
+meas tran idle_bias   avg i(VIB)  from=$&idle_start to=$&idle_end
 
 * sources deliver negative branch current; the bias meter reads positive
 let average_ua   = (-supply_avg - ref_avg + bias_avg) * 1e6

@@ -3,9 +3,14 @@ windowhold_dac function: writes, periodic refresh and hold with the sequencer
 * function.sp   whole circuit through writes, refreshes and holds
 * ------------------------------------------------------------------------------
 * Reset is released at 3.5 us. Code 63 is written at cycle 30 and held through
-* the periodic window 1024 cycles later, then code 4 is written at cycle 1100
+* the periodic window 1024 cycles later, then code 4 is written at cycle 1100.
+* Code 4 is written again at 1130 us, and code 63 at 1146 us while that window
+* samples, which cuts it short. Reset is asserted at 1161.5 us while code 63
+* samples and released three cycles later, and code 4 is written at 1190 us
 * and held through its own periodic window. Bench logic changes at falling
-* clock edges, and the sequencer samples it at rising ones.
+* clock edges, and the sequencer samples it at rising ones. Each strobe is one
+* cycle wide, because the sequencer restarts its window for as long as code_we
+* is high.
 
 .include spice/windowhold_dac.sp
 .include benches/common/bench_parts.sp
@@ -21,17 +26,25 @@ VDD    VDD          0  {vdd}
 VDDB   VDDB         0  {vdd}
 VREG   VREG         0  {vdd}
 VREF   VREF_SOURCE  0  {vref}
-VRST   RST_SOURCE   0  pwl(0 0 3.5u 0 3.505u {vdd})
+VRST   RST_SOURCE   0  pwl(0 0 3.5u 0 3.505u {vdd} 1161.5u {vdd} 1161.505u 0 1164.5u 0 1164.505u {vdd})
 
-* code 63 from 29.5 us, code 4 from 1099.5 us
-VCODE0 CODE0 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
-VCODE1 CODE1 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
+* code 63 from 29.5 us, 4 from 1099.5 us, 63 from 1145.5 us, 4 from 1189.5 us
+VCODE0 CODE0 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0
++                  1145.5u 0 1145.505u {vdd} 1189.5u {vdd} 1189.505u 0)
+VCODE1 CODE1 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0
++                  1145.5u 0 1145.505u {vdd} 1189.5u {vdd} 1189.505u 0)
 VCODE2 CODE2 0 pwl(0 0 29.5u 0 29.505u {vdd})
-VCODE3 CODE3 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
-VCODE4 CODE4 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
-VCODE5 CODE5 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0)
+VCODE3 CODE3 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0
++                  1145.5u 0 1145.505u {vdd} 1189.5u {vdd} 1189.505u 0)
+VCODE4 CODE4 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0
++                  1145.5u 0 1145.505u {vdd} 1189.5u {vdd} 1189.505u 0)
+VCODE5 CODE5 0 pwl(0 0 29.5u 0 29.505u {vdd} 1099.5u {vdd} 1099.505u 0
++                  1145.5u 0 1145.505u {vdd} 1189.5u {vdd} 1189.505u 0)
 VWE    WE    0 pwl(0 0 29.5u 0 29.505u {vdd} 30.5u {vdd} 30.505u 0
-+                  1099.5u 0 1099.505u {vdd} 1100.5u {vdd} 1100.505u 0)
++                  1099.5u 0 1099.505u {vdd} 1100.5u {vdd} 1100.505u 0
++                  1129.5u 0 1129.505u {vdd} 1130.5u {vdd} 1130.505u 0
++                  1145.5u 0 1145.505u {vdd} 1146.5u {vdd} 1146.505u 0
++                  1189.5u 0 1189.505u {vdd} 1190.5u {vdd} 1190.505u 0)
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -41,18 +54,19 @@ XH VDD VDDB VREG VREF_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
 VIB IBIAS_SOURCE IBIAS 0
 
 .control
-save v(HOLD) v(EN) v(SAMPLE) v(xh.xdac.aout) v(xh.xdac.tap) v(WE)
+save v(HOLD) v(EN) v(SAMPLE) v(xh.xdac.aout) v(xh.xdac.tap) v(xh.rst_n) v(WE)
 +    v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
-tran 50n 2.16m 0 200n
+tran 50n 2.25m 0 200n
 
 * waveform table for the figures
-linearize v(HOLD) v(EN) v(SAMPLE) v(xh.xdac.aout) v(xh.xdac.tap) v(WE)
+linearize v(HOLD) v(EN) v(SAMPLE) v(xh.xdac.aout) v(xh.xdac.tap) v(xh.rst_n) v(WE)
 +         v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
 let hold    = v(HOLD)
 let aout    = v(xh.xdac.aout)
 let tap     = v(xh.xdac.tap)
 let en      = v(EN)
 let sample  = v(SAMPLE)
+let rst_n   = v(xh.rst_n)
 let code_we = v(WE)
 let code0   = v(CODE0)
 let code1   = v(CODE1)
@@ -62,7 +76,7 @@ let code4   = v(CODE4)
 let code5   = v(CODE5)
 set wr_singlescale
 set wr_vecnames
-wrdata function_waves.txt hold aout tap en sample code_we code0 code1 code2 code3 code4 code5
+wrdata function_waves.txt hold aout tap en sample rst_n code_we code0 code1 code2 code3 code4 code5
 .endc
 
 .end

@@ -17,9 +17,18 @@ RREF      vref_src    VREF  200
 * ------------------------------------------------------------------------------
 * Windows open every 40 us at 2, 42, 82 and 122 us for codes 4, 32, 37 and 63.
 * EN is high 24 us and SAMPLE from 6 to 19 us into each window. SEL changes at
-* the EN edge, as it does after a code write.
-VEN       en_src      0  PULSE(0 {vdd} 2u 3n 3n 24u 40u)
-VSAMPLE   sample_src  0  PULSE(0 {vdd} 8u 3n 3n 13u 40u)
+* the EN edge, as it does after a code write. A fifth window at 162 us ends as
+* a reset ends it, with EN and SAMPLE falling together at 176 us.
+VEN       en_src      0  PWL(0 0 2u 0 2.003u {vdd} 26.003u {vdd} 26.006u 0
++                            42u 0 42.003u {vdd} 66.003u {vdd} 66.006u 0
++                            82u 0 82.003u {vdd} 106.003u {vdd} 106.006u 0
++                            122u 0 122.003u {vdd} 146.003u {vdd} 146.006u 0
++                            162u 0 162.003u {vdd} 176u {vdd} 176.003u 0)
+VSAMPLE   sample_src  0  PWL(0 0 8u 0 8.003u {vdd} 21.003u {vdd} 21.006u 0
++                            48u 0 48.003u {vdd} 61.003u {vdd} 61.006u 0
++                            88u 0 88.003u {vdd} 101.003u {vdd} 101.006u 0
++                            128u 0 128.003u {vdd} 141.003u {vdd} 141.006u 0
++                            168u 0 168.003u {vdd} 176u {vdd} 176.003u 0)
 VSEL0     sel0_src    0  PWL(0 0 82u 0 82.003u {vdd})
 VSEL1     sel1_src    0  PWL(0 0 122u 0 122.003u {vdd})
 VSEL2     sel2_src    0  PWL(0 0 2u 0 2.003u {vdd} 42u {vdd} 42.003u 0 82u 0 82.003u {vdd})
@@ -72,7 +81,7 @@ CENBAMP   ENB_AMP  VSS  50f
 * run and figures
 * ------------------------------------------------------------------------------
 .control
-save v(OUT) v(VDD) v(vref_src) v(SW) v(SWB) v(T0) i(VDD) i(VREFSRC)
+save v(OUT) v(VDD) v(vref_src) v(SW) v(SWB) v(ENB_AMP) v(T0) i(VDD) i(VREFSRC)
 * the six switches that carry tap 63
 save @m.xtree.xm0_63.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm0_63.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm0_63.msky130_fd_pr__nfet_01v8[gds]
 save @m.xtree.xm1_31.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm1_31.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm1_31.msky130_fd_pr__nfet_01v8[gds]
@@ -83,7 +92,7 @@ save @m.xtree.xm5_1.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm5_1.msky130_fd_pr__
 * At the default tolerance the solver crosses the SW edge in one 0.8 ns step,
 * which hides the order of SW and SWB.
 option reltol=1e-4
-tran 10n 162u
+tran 10n 180u
 
 meas tran vdd_v FIND v(VDD) AT=1u
 meas tran vref_v FIND v(vref_src) AT=1u
@@ -194,6 +203,16 @@ meas tran v_foot AVG v(T0) FROM=132e-6 TO=142e-6
 meas tran i_foot AVG i(VREFSRC) FROM=132e-6 TO=142e-6
 let footer_ohm = abs(v_foot / i_foot)
 echo "footer_ohm = $&footer_ohm"
+
+* EN and SAMPLE falling together: the switch must open before the park device
+* turns on. The figure is negative if ENB_AMP rises first, and the run fails if
+* either edge is missing.
+meas tran park_delay TRIG v(SW) VAL=$&vdd_half FALL=1 TD=175u TARG v(ENB_AMP) VAL=$&vdd_half RISE=1 TD=175u
+meas tran sw_at_park_on FIND v(SW) WHEN v(ENB_AMP)=0.3 RISE=1 TD=175u
+let switch_to_park_ns = park_delay * 1e9
+let sw_at_park_on_v = sw_at_park_on
+echo "switch_to_park_ns = $&switch_to_park_ns"
+echo "sw_at_park_on_v = $&sw_at_park_on_v"
 .endc
 
 .end

@@ -5,8 +5,9 @@
 .subckt wh_drivers EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 EN_STR EN_AMP ENB_AMP
 + S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 SW SWB VDD VSS
 
-* Every stage is a static inverter, p twice the n. The loads are small and the
-* edges need only be a few ns, so most stages are minimum size.
+* Every stage is a static inverter, p twice the n, except the NOR of the
+* amplifier enable. The loads are small and the edges need only be a few ns, so
+* most stages are minimum size.
 * The pfets are l = 0.25 um because at l = 0.15 um an off pfet_01v8 leaks about
 * 0.24 nA at typical, a hundred times more, and half the stages sit with it off.
 * A true output takes two stages from its input and its complement one stage.
@@ -18,10 +19,21 @@ XMNENI     en_b    EN      VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XMPENI     en_b    EN      VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNENSTR   EN_STR  en_b    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPENSTR   EN_STR  en_b    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNENAMP   EN_AMP  en_b    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPENAMP   EN_AMP  en_b    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNENBAMP  ENB_AMP EN      VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPENBAMP  ENB_AMP EN      VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* amplifier enable
+* ENB_AMP is NOR(EN, SW), so the park device and the bias clamps stay off for
+* as long as the switch gate is high. A reset drops EN and SAMPLE together, and
+* SW then still takes two stages to fall while EN would reach ENB_AMP in one.
+* The pull-up is two pfets of the inverter's width in series, half its strength,
+* so ENB_AMP rises only once SW is well below the switch's threshold. SW gates
+* the pfet at the output, so the node between the two is already charged from
+* EN when SW falls.
+XMNNOREN   ENB_AMP EN      VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNNORSW   ENB_AMP SW      VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPNOREN   nor_mid EN      VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPNORSW   ENB_AMP SW      nor_mid  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNENAMP   EN_AMP  ENB_AMP VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPENAMP   EN_AMP  ENB_AMP VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * sampling switch and dummy

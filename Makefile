@@ -14,11 +14,15 @@ PYTHON        ?= python3
 CORNER        ?= tt
 CORES         ?= 4
 
+MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS    := build/layout/wh_hold_core.gds
+LAYOUT_FIGURE := doc/figures/wh_hold_core_layout.png
+
 # Compiler flags from the environment stay out of the Verilator build, so that
 # no -march=native reaches gcc 12, which miscompiles under it on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all function figures check test signoff sim headroom crossings offset cosim clean
+.PHONY: all function figures check test signoff sim headroom crossings offset cosim layout layout-figure clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at typical
@@ -46,7 +50,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -77,6 +81,19 @@ crossings: cosim
 offset:
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 30 -j $(CORES) --out build/offset
 	$(PYTHON) scripts/offset_summary.py build/offset/spec/offset 30
+
+# ------------------------------------------------------------------------------
+# Hold core layout
+# ------------------------------------------------------------------------------
+
+layout:
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wh_hold_core.tcl </dev/null
+	@test -s $(LAYOUT_GDS)
+
+# $(PYTHON_EXE) is the interpreter that carries the klayout module.
+layout-figure: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_GDS) $(LAYOUT_FIGURE)
 
 # ------------------------------------------------------------------------------
 # Sequencer model for d_cosim

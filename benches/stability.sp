@@ -46,10 +46,6 @@ Xload4    HOLD4     VDD       wh_gate_load
 LBREAK4   AOUT4     FB4       1G
 CBREAK4   STIM      FB4       1
 
-* Wire loads as estimated in the top level
-CWA4      AOUT4     VSS       10f
-CWH4      HOLD4     VSS       30f
-
 * ------------------------------------------------------------------------------
 * Code 63
 * ------------------------------------------------------------------------------
@@ -60,8 +56,6 @@ Xcore63   INP63     FB63      AOUT63  HOLD63  EN ENB SW SWB IBIAS63 VDD VSS wh_h
 Xload63   HOLD63    VDD       wh_gate_load
 LBREAK63  AOUT63    FB63      1G
 CBREAK63  STIM      FB63      1
-CWA63     AOUT63    VSS       10f
-CWH63     HOLD63    VSS       30f
 
 * ------------------------------------------------------------------------------
 * Switch open, codes 4 and 63
@@ -72,8 +66,6 @@ Xcore4o   INP4      FB4O      AOUT4O  HOLD4O  EN ENB SWOFF SWBOFF IBIAS4O VDD VS
 Xload4o   HOLD4O    VDD       wh_gate_load
 LBREAK4O  AOUT4O    FB4O      1G
 CBREAK4O  STIM      FB4O      1
-CWA4O     AOUT4O    VSS       10f
-CWH4O     HOLD4O    VSS       30f
 RHOLD4O   TAPS4     HOLD4O    1G
 
 Xbias63o  IBIAS63O  EN        VDDB    VSS  wh_bench_ibias
@@ -81,8 +73,6 @@ Xcore63o  INP63     FB63O     AOUT63O HOLD63O EN ENB SWOFF SWBOFF IBIAS63O VDD V
 Xload63o  HOLD63O   VDD       wh_gate_load
 LBREAK63O AOUT63O   FB63O     1G
 CBREAK63O STIM      FB63O     1
-CWA63O    AOUT63O   VSS       10f
-CWH63O    HOLD63O   VSS       30f
 RHOLD63O  TAPS63    HOLD63O   1G
 
 .control

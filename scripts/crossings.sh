@@ -19,7 +19,7 @@ sweep=sweeps/crossings.toml
 
 # name, configuration, corner and settings
 crossings=(
-    "ss_85c_1v6        $config  slow_cold         --at temp=85,vdd=1.6"
+    "ss_85c_1v6        $config  slow_cold         --at temp=85 --at vdd=1.6"
     "ff_85c_1v6        $config  fast_hot          --at vdd=1.6"
     "ff_m40c_1v95      $config  fast_hot          --at temp=-40"
     "tt_passives_high  $sweep   tt_passives_high"

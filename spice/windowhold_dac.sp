@@ -28,12 +28,11 @@ Xcore TAP AOUT AOUT HOLD EN_AMP ENB_AMP SW SWB IBIAS VDD VSS wh_hold_core
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Plain capacitors stand for routing that is not drawn yet: about 0.1 fF/um
-* of metal 2 and 3 over field, for the lengths of a core about 150 um wide.
+* Plain capacitors stand for the routing between the blocks, which is not drawn:
+* about 0.1 fF/um of metal 2 and 3 over field. AOUT and HOLD lie inside the
+* drawn hold core, whose extraction carries their wiring.
 Cw_vref     VREF     VSS  20f
 Cw_tap      TAP      VSS  25f
-Cw_aout     AOUT     VSS  10f
-Cw_hold     HOLD     VSS  30f
 Cw_sw       SW       VSS  10f
 Cw_swb      SWB      VSS  10f
 Cw_en_str   EN_STR   VSS  15f

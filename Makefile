@@ -30,7 +30,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
 all: function
 
-function: cosim
+function: cosim layout
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) scripts/plot_function.py $(SIM_DIR).function/spec/function/tt/function_waves.txt \
 	    build/function_tt.png
@@ -60,7 +60,7 @@ signoff: cosim layout
 # Single benches while designing
 # ------------------------------------------------------------------------------
 
-sim: cosim
+sim: cosim layout
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -75,10 +75,10 @@ headroom:
 # Range crossings of each block's shortest benches, and the hold core's error
 # terms over 30 mismatch seeds at slow_cold. Both are recorded in doc/, and
 # neither runs in CI.
-crossings: cosim
+crossings: cosim layout
 	scripts/crossings.sh $(CORES)
 
-offset:
+offset: layout
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 30 -j $(CORES) --out build/offset
 	$(PYTHON) scripts/offset_summary.py build/offset/spec/offset 30
 

@@ -10,11 +10,13 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in
 it, and each finding below was shown with a failing case. The plan was then
-fixed, and no limit was eased. The table gives each finding, its severity, the
-fix, and the run that covers it. All figures in the table are from schematic
-runs (transistors with estimated wire loads), made with
-``signoff sim signoff/windowhold_dac.toml BENCH --corner CORNER`` on the
-netlists of this revision. Nothing is extracted yet.
+fixed, and no limit was eased. The first table gives each finding on the plan,
+its severity, the fix, and the run that covers it. Unless a cell says
+otherwise, its figures are from the whole ``make check`` run (``signoff run``
+on both configurations) of this revision, with the hold core simulated as its
+C-only extraction and the string, tree and drivers as schematics. The
+headroom figures are from ``make headroom``, which runs the hold core's
+schematic because it reads Vdsat by device name.
 
 .. list-table::
    :header-rows: 1
@@ -35,20 +37,20 @@ netlists of this revision. Nothing is extracted yet.
        its n-well on VDD.
      - ``make headroom`` (codes 4 and 63 at slow_cold, fast_hot and the ff,
        85 C, 1.6 V crossing), then settle and linearity at slow_cold.
-     - Tail source-drain voltage at code 63, slow_cold: 0.360 V (at least
-       0.1 V). settle.error_lsb at slow_cold: 0.0008 LSB. linearity.inl_lsb
-       at slow_cold: 0.0017 LSB.
+     - Tail source-drain voltage at code 63, slow_cold: 0.359 V (at least
+       0.1 V). settle.error_lsb at slow_cold: 0.0009 LSB. linearity.inl_lsb
+       at slow_cold: 0.030 LSB.
    * - R2
      - Serious
      - With an NMOS mirror load the lvt pair is in triode at code 4 at
        fast_hot (drain 16 mV from source), so gain and offset collapse at the
        low codes.
-     - The first stage is a folded cascode whose fold nodes sit near 0.15 V,
+     - The first stage is a folded cascode whose fold nodes sit near 0.2 V,
        set by IBIAS through a resistor to the cascode gates.
      - ``make headroom``, inl and function at fast_hot, phase margin at
        code 4.
-     - Pair source-drain voltage at code 4: 0.317 V at fast_hot and 0.274 V
-       at the crossing (at least 0.12 V). Phase margin at code 4: 82.2 deg at
+     - Pair source-drain voltage at code 4: 0.270 V at fast_hot and 0.228 V
+       at the crossing (at least 0.12 V). Phase margin at code 4: 87.7 deg at
        fast_hot.
    * - R3
      - Serious
@@ -62,7 +64,9 @@ netlists of this revision. Nothing is extracted yet.
      - function bench at every corner: aout_error_mv and refresh_glitch_mv,
        bounded to half an LSB (4.69 mV) by the rows aout_error and
        refresh_glitch of the project's own configuration.
-     - aout_error_mv: 0.08 mV at tt, 0.32 mV at slow_cold, 0.47 mV at fast_hot. refresh_glitch_mv: 0.18 mV at tt, 0.16 mV at slow_cold, 0.50 mV at fast_hot.
+     - aout_error_mv: 0.044 mV at tt, 0.21 mV at slow_cold, 0.28 mV at
+       fast_hot. refresh_glitch_mv: 0.31 mV at tt, 0.22 mV at slow_cold,
+       0.62 mV at fast_hot.
    * - R4
      - Serious
      - The absolute error budget left out the string term at three sigma and
@@ -70,9 +74,11 @@ netlists of this revision. Nothing is extracted yet.
        21.7 mV against 20 mV.
      - String units w = 0.69 um, first-stage NMOS devices of 16 um2, a
        degenerated PMOS mirror, an lvt pair of 40 um2 a side.
-     - linearity at slow_cold over 10 mismatch seeds.
-     - abs_error_mv: worst of 10 seeds 5.02 mV (at most 20).
-       dnl_lsb: 0.034 LSB (at most 0.5, stretch 0.25).
+     - linearity at slow_cold over 10 mismatch seeds, and ``make offset``
+       (the hold core over 30 seeds at slow_cold, section 3).
+     - abs_error_mv: worst of 10 seeds 7.52 mV (at most 20).
+       dnl_lsb: 0.047 LSB (at most 0.5, stretch 0.25). Amplifier offset
+       over 30 seeds: 8.89 mV at three sigma (budget 10 mV).
    * - R5
      - Minor
      - Co-simulated linearity runs and faults on sampled rows would have
@@ -80,8 +86,8 @@ netlists of this revision. Nothing is extracted yet.
      - The linearity deck drives EN, SAMPLE and SEL from bench sources in
        the sequencer's window timing, and faults aim at short benches.
      - A whole ``signoff run``, its wall clock recorded in the README.
-     - A whole ``.ci/run`` on a clean clone took 276 s of wall clock on
-       8 cores, 266 s of it in the spec check. No fault is planted yet.
+     - A whole ``.ci/run`` on a clean clone took @CI_WALL@ of wall clock on
+       8 cores, with both planted faults.
    * - R6
      - Minor
      - A write inside the window that reset release opens restarts it without
@@ -90,7 +96,8 @@ netlists of this revision. Nothing is extracted yet.
      - The startup deck writes code 63 at cycle 90, 29 cycles after reset
        release, and measures from the EN edge of that write's own window.
      - startup at every corner.
-     - startup.error_lsb: 0.0011 LSB at tt, 0.0008 LSB at slow_cold, 0.0012 LSB at fast_hot.
+     - startup.error_lsb: 0.0013 LSB at tt, 0.0007 LSB at slow_cold,
+       0.0019 LSB at fast_hot.
    * - R7
      - Minor
      - Droop was budgeted with the typical capacitance, and a switch of
@@ -98,8 +105,8 @@ netlists of this revision. Nothing is extracted yet.
      - Droop is budgeted with 8.9 pF, and the switch and its dummy are drawn
        at l = 1 um.
      - droop at fast_hot at codes 4, 32 and 63.
-     - droop_lsb: 0.053 LSB over 1.024 ms, droop_4ms_lsb: 0.207 LSB over
-       4 ms (at most 0.5 both).
+     - droop_lsb: 0.064 LSB over 1.024 ms, droop_4ms_lsb: 0.251 LSB over
+       4 ms (at most 0.5 both), on the extracted core.
    * - S1
      - Serious
      - The settle and startup rows read HOLD 20 us after enable, 1 us after
@@ -113,16 +120,195 @@ netlists of this revision. Nothing is extracted yet.
        settle_final_drift and startup_final_drift of the project's own
        configuration.
      - settle at slow_cold, startup at every corner.
-     - settle.error_lsb 0.0008 LSB at slow_cold, startup.error_lsb at most
-       0.0012 LSB, final_drift_lsb 0 in every run.
+     - settle.error_lsb 0.0009 LSB at slow_cold, startup.error_lsb at most
+       0.0019 LSB, final_drift_lsb 0 in every run.
 
-2. Runs behind the table
-------------------------
+2. Review of the schematic revision
+-----------------------------------
 
-The headroom figures were printed by ``make headroom`` and are plain
-source-drain voltages. The tail's saturation voltage at code 63, slow_cold is
-0.084 V and the pair's at the crossing is 0.060 V, both from an operating point
-of the same netlist.
+The schematic revision was reviewed on a clean clone at every corner, with
+held-out cases beside the rows. The table gives its findings in the same form.
+L2, L6, L7 and L9 belong to the logic and datasheet work that follows, and
+their covering runs are on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 22 18 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - L1
+     - Serious
+     - After a full-scale write HOLD passed its new value by 110 to 171 mV
+       (761 mV against 590.6 mV at tt), and undershot code 4 by 12.7 mV.
+       The closing switch put the old charge on AOUT, the Miller capacitor
+       pulled STAGE1 to ground, and the output stage slewed at its 6 uA limit
+       while the first stage recovered.
+     - A resistor of about 100 kohm between AOUT and the switch
+       (wh_hold_switch) bounds the current of a full-scale step to what the
+       output stage supplies, so the loop stays linear. Two changes inside
+       the amplifier were tried first and left out. The failure note "HOLD
+       overshot its new value by up to 175 mV after a full-scale write"
+       records the three attempts.
+     - function at every corner: write_overshoot_mv, bounded to 1 LSB by the
+       project row write_overshoot; settle at slow_cold.
+     - write_overshoot_mv: 0.16 mV at tt, 0.12 mV at slow_cold, 0.23 mV at
+       fast_hot (at most 9.375). settle.error_lsb: 0.0009 LSB.
+   * - L2
+     - Serious
+     - The sequencer takes code_we as a level and samples its host inputs
+       with no synchroniser, so a stuck strobe keeps the window open and a
+       write near a clock edge can load part of a code.
+     - Not built yet. The sequencer is reworked with a reset synchroniser, a
+       synchronised and edge-detected write and a holding register.
+     - The sequencer bench and the reset test (pending).
+     - Not built yet.
+   * - L3
+     - Minor
+     - The fold sinks were 10 mV from saturation at fast_hot and at the ff,
+       85 C, 1.6 V crossing.
+     - XRCASC is 300 kohm instead of 150 kohm, which lifts the fold nodes by
+       about 30 mV. ``make headroom`` prints the sink and cascode margins
+       over Vdsat.
+     - ``make headroom`` and ``make crossings``.
+     - Sink margin 0.060 V at fast_hot, 0.057 V at the ff, 85 C, 1.6 V
+       crossing, 0.089 V at slow_cold. Cascode margin 0.091 V at slow_cold.
+   * - L4
+     - Minor
+     - Stability was judged with the switch closed only, while the amplifier
+       drives its own output node alone for the 6 us before SAMPLE rises.
+     - The stability bench also breaks the loop with the switch open, at
+       codes 4 and 63.
+     - stability at every corner: phase_margin_open_deg, bounded to 55 deg
+       by the project row stability_open.
+     - phase_margin_open_deg: 91.0 deg at tt, 94.3 deg at slow_cold,
+       88.7 deg at fast_hot.
+   * - L5
+     - Minor
+     - The current bench's idle average ended on the next window's EN edge,
+       so idle_na read 2.47 nA at fast_hot against 0.80 nA.
+     - The idle average ends 1 us before that edge.
+     - current at tt.
+     - idle_na: 0.248 nA at tt. average_ua: 0.259 uA.
+   * - L6
+     - Minor
+     - There is no noise estimate (144 uV rms on HOLD from .noise at tt,
+       code 63, against 20 uV of kT/C on 10 pF).
+     - Not built yet. The budget and the datasheet carry the sampled noise as
+       an estimate from .noise.
+     - A noise deck at tt (pending, with the datasheet).
+     - Not built yet.
+   * - L7
+     - Minor
+     - Reset moves the regulator's target to RESET_CODE (0, 2.4 mV held).
+     - Not built yet. The datasheet states it, and RESET_CODE stays a
+       parameter.
+     - The reset test and the logic bench (pending).
+     - Not built yet.
+   * - L8
+     - Minor
+     - The output device is in triode at code 4 while its comment said that
+       it keeps some gain.
+     - The comment now says that the device is in triode there and that the
+       loop gain comes from the first stage.
+     - stability: dc_gain_c4_db.
+     - dc_gain_c4_db: 63.2 dB at tt, 67.8 dB at slow_cold, 58.8 dB at
+       fast_hot.
+   * - L9
+     - Minor
+     - During a supply ramp HOLD rises to 11 to 22 mV before the first
+       window, through the regulator gate's coupling.
+     - Not built yet. The datasheet states it.
+     - startup at every corner, and the datasheet (pending).
+     - startup.error_lsb at most 0.0019 LSB. The statement is not written
+       yet.
+
+3. Review of the changed plan
+-----------------------------
+
+One reviewer who had no part in the plan read the specification and the
+changed plan, and worked cases through the new write path, the overshoot
+figure, the drawn core's configuration and the current budget. The table
+gives the findings. C1, C2 and C3 belong to the reworked sequencer and its
+flow, and their covering runs are on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 22 18 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - C1
+     - Serious
+     - The code could change before it was taken, so SEL could load a mix of
+       old and new bits and refresh it every period.
+     - Not built yet. The code is taken into a holding register at the edge
+       that detects the synchronised strobe, SEL is loaded one edge later,
+       and the host keeps the code stable while code_we is high.
+     - The sequencer bench (pending).
+     - Not built yet.
+   * - C2
+     - Serious
+     - A strobe shorter than a clock cycle could be lost with no sign.
+     - Not built yet. code_we must be high for 4 cycles and low for 2, and
+       the benches' strobes are lengthened with the reworked sequencer.
+     - The sequencer bench (pending).
+     - Not built yet.
+   * - C3
+     - Serious
+     - The sequencer's flip-flops draw about 0.55 uA at 1 MHz, and nothing
+       bounded the sum with the analog average.
+     - Not built yet. Clock gating, a flow estimate of the sequencer's
+       current and a project row on the sum. The analog average is kept at
+       or below 0.35 uA.
+     - The flow's power report (pending); current at tt for the analog
+       share.
+     - average_ua: 0.259 uA (at most 0.35 for the analog share). The rest is
+       not built yet.
+   * - C4
+     - Serious
+     - The write figures were tied to the wrong events: a write while SAMPLE
+       was high read 553 mV of held error, and an overshoot taken from the
+       codes misread a window cut short.
+     - The held-error span of a write, and of a reset, ends at the fall of
+       SAMPLE in its own new window. The overshoot runs from the first rise
+       of SAMPLE after the strobe to the next fall, takes its direction from
+       HOLD at that rise, judges both sides under 1 LSB and is measured
+       against HOLD at that fall. The function run adds a write while SAMPLE
+       is high, a write of the code already held and a reset inside a
+       window.
+     - function at every corner; tests/test_function_figures.py.
+     - held_error_mv: 2.32 mV at tt, 2.09 mV at slow_cold, 2.49 mV at
+       fast_hot, through 5 writes and 2 resets.
+   * - C5
+     - Minor
+     - An asynchronous reset drops SAMPLE and EN together, and the park
+       device (one inverter from EN) could turn on before the switch (two
+       inverters from SAMPLE) opened.
+     - wh_drivers drives the amplifier's enable from NOR(EN, SW), so the
+       park device stays off until SW has fallen. The string footer still
+       follows EN, so the tap moves for the 2 ns before the switch opens.
+       The logic side (SAMPLE held low from a detected write) is not built
+       yet.
+     - string_tree (switch_to_park_ns), function's reset at every corner.
+     - switch_to_park_ns: 1.59 ns at tt, 2.71 ns at slow_cold, 1.20 ns at
+       fast_hot (schematic drivers). The reset at code 63 moved HOLD by
+       -0.096 mV at fast_hot.
+
+4. Runs behind the tables
+-------------------------
+
+The headroom figures were printed by ``make headroom`` on the hold core's
+schematic. Those of the tail and the pair are plain source-drain voltages,
+and those of the sinks and cascodes are drain-source voltages less Vdsat.
 
 The following table gives the margins that ``make headroom`` printed.
 
@@ -132,20 +318,66 @@ The following table gives the margins that ``make headroom`` printed.
    * - Corner
      - Tail, code 63 (V)
      - Pair, code 4 (V)
-     - Cascode, code 4 (V)
+     - Sink over Vdsat (V)
+     - Cascode over Vdsat (V)
      - Follower error, code 4 / 63 (mV)
    * - slow_cold
-     - 0.360
-     - 0.649
-     - 0.197
-     - 0.32 / 0.31
+     - 0.359
+     - 0.593
+     - 0.088
+     - 0.088
+     - 0.21 / 0.19
    * - fast_hot
-     - 1.005
-     - 0.317
-     - 0.785
-     - 0.43 / 0.47
+     - 1.004
+     - 0.270
+     - 0.060
+     - 0.665
+     - 0.25 / 0.26
    * - ff, 85 C, 1.6 V
      - 0.708
-     - 0.274
-     - 0.436
-     - 0.03 / 0.07
+     - 0.228
+     - 0.056
+     - 0.315
+     - 0.01 / 0.03
+
+The error terms of the hold core were taken over 30 mismatch seeds at
+slow_cold by ``make offset`` (the offset bench, one window at codes 4, 32 and
+63 from an empty hold capacitor, on the extracted core) and compared with the
+budget of R4. The offset is AOUT less the tap just before SAMPLE falls, the
+settling residual is HOLD less AOUT there, and the injection is the step of
+HOLD once the switch has opened and the amplifier is parked. Each term is
+pooled over the three codes. The following table gives what the run printed,
+in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Mean
+     - Sigma
+     - Worst
+     - Judged as
+     - Budget
+   * - Amplifier offset
+     - 0.002
+     - 2.963
+     - -7.361
+     - 8.892 (mean and three sigma)
+     - 10
+   * - Charge injection
+     - -0.096
+     - 0.074
+     - -0.177
+     - 0.177 (worst)
+     - 1
+   * - Settling residual
+     - -0.012
+     - 0.012
+     - -0.032
+     - 0.032 (worst)
+     - 1
+
+Every term is within its budget. The offset uses 89% of its share, which
+leaves the absolute error (7.52 mV worst of the 10 linearity seeds) well inside
+20 mV because the string, footer and injection terms are far below theirs.
+The same run on the schematic gave 8.896 mV, 0.229 mV and 0.024 mV.

@@ -8,7 +8,8 @@
 # droop and headroom benches and the whole-circuit function bench once. The
 # headroom bench reads Vdsat from device names, so it runs on the schematic.
 # Every run keeps its own folder under build/crossings, and a run that fails
-# makes the script fail after the others have finished.
+# makes the script fail after the others have finished. Every figure printed
+# is then written to doc/crossings_figures.csv.
 set -u
 cd "$(dirname "$0")/.."
 
@@ -39,4 +40,6 @@ for line in "${crossings[@]}"; do
     echo "== $name"
     grep -h -v '^Not a sign-off' "$out/$name.log" "$out/${name}_headroom.log"
 done
+
+python3 scripts/crossings_record.py "$out" doc/crossings_figures.csv || status=1
 exit $status

@@ -158,8 +158,9 @@ proc amp_stack {x y} {
     amp_via2 $x $y
 }
 
-# With gate contacts on top only, the generator centres the bounding box and
-# so puts the diffusion this far below the cell origin.
+# With gate contacts on one side only, the generator centres the bounding box
+# and so puts the diffusion this far from the cell origin, away from the
+# contacts.
 proc amp_mos {cell device w l nf topc botc} {
     global amp_shift
     load $cell -silent
@@ -168,8 +169,9 @@ proc amp_mos {cell device w l nf topc botc} {
     sky130::${device}_draw [dict merge $defaults \
         [list w $w l $l nf $nf guard 0 topc $topc botc $botc]]
     set shift 0.0
-    if {$topc && !$botc} {
+    if {$topc != $botc} {
         set shift [expr {[string match *pfet* $device] ? 0.18 : 0.155}]
+        if {$botc} {set shift [expr {-$shift}]}
     }
     dict set amp_shift $cell $shift
 }
@@ -227,11 +229,13 @@ proc amp_drop {x y_body y_track} {
     amp_via1 $x $y_track
 }
 
-# Gate, source and drain of a one-finger dummy tied and strapped up to y_strap
+# Gate, source and drain of a one-finger dummy tied and strapped to y_strap,
+# which lies beyond the gate contact row y_pad
 proc amp_dummy_tie {x y_pad l y_strap} {
     set outer [expr {($l + 0.29) / 2.0 + 0.115}]
-    amp_rect metal1 [expr {$x - $outer}] [expr {$y_pad - 0.6}] \
-        [expr {$x + $outer}] [expr {$y_pad + 0.115}]
+    set side  [expr {$y_strap > $y_pad ? 1 : -1}]
+    amp_rect metal1 [expr {$x - $outer}] [expr {$y_pad - $side * 0.6}] \
+        [expr {$x + $outer}] [expr {$y_pad + $side * 0.115}]
     amp_rect metal1 [expr {$x - 0.25}] $y_pad [expr {$x + 0.25}] $y_strap
 }
 
@@ -298,16 +302,18 @@ proc draw_refresh_amp {} {
     set pmos    sky130_fd_pr__pfet_01v8
     set pmoslvt sky130_fd_pr__pfet_01v8_lvt
     set nmos    sky130_fd_pr__nfet_01v8
-    amp_mos wh_refresh_amp_pair       $pmoslvt 10   1 8  1 1
-    amp_mos wh_refresh_amp_pair_dummy $pmoslvt 10   1 1  1 1
-    amp_mos wh_refresh_amp_load       $pmos    4    2 1  1 0
-    amp_mos wh_refresh_amp_source     $pmos    2    1 15 1 0
-    amp_mos wh_refresh_amp_pullup     $pmos    0.42 1 1  1 0
-    amp_mos wh_refresh_amp_sink       $nmos    2    8 1  1 0
-    amp_mos wh_refresh_amp_cascode    $nmos    4    1 1  1 0
-    amp_mos wh_refresh_amp_output     $nmos    5    1 4  1 0
-    amp_mos wh_refresh_amp_disable    $nmos    0.42 1 2  1 0
-    amp_mos wh_refresh_amp_park       $nmos    0.42 1 1  1 0
+    amp_mos wh_refresh_amp_pair_upper       $pmoslvt 5    1 8  1 0
+    amp_mos wh_refresh_amp_pair_lower       $pmoslvt 5    1 8  0 1
+    amp_mos wh_refresh_amp_pair_dummy_upper $pmoslvt 5    1 1  1 0
+    amp_mos wh_refresh_amp_pair_dummy_lower $pmoslvt 5    1 1  0 1
+    amp_mos wh_refresh_amp_load             $pmos    4    2 1  1 0
+    amp_mos wh_refresh_amp_source           $pmos    2    1 15 1 0
+    amp_mos wh_refresh_amp_pullup           $pmos    0.42 1 1  1 0
+    amp_mos wh_refresh_amp_sink             $nmos    2    8 1  1 0
+    amp_mos wh_refresh_amp_cascode          $nmos    4    1 1  1 0
+    amp_mos wh_refresh_amp_output           $nmos    5    1 4  1 0
+    amp_mos wh_refresh_amp_disable          $nmos    0.42 1 2  1 0
+    amp_mos wh_refresh_amp_park             $nmos    0.42 1 1  1 0
     amp_resistor wh_refresh_amp_rcasc sky130_fd_pr__res_high_po_0p35 22.5   12
     amp_resistor wh_refresh_amp_rload sky130_fd_pr__res_high_po_0p35 22.375 16
     amp_resistor wh_refresh_amp_rzero sky130_fd_pr__res_high_po_0p69 20     4
@@ -318,7 +324,7 @@ proc draw_refresh_amp {} {
 
     # Columns of the metal3 routes between rows
     set x_ibias  0.0
-    set x_foldb  5.5
+    set x_foldb  4.22
     set x_nbias  9.13
     set x_folda  10.25
     set x_vdd    11.38
@@ -334,45 +340,101 @@ proc draw_refresh_amp {} {
 
     # ---- PMOS row, one n-well ----
 
-    # lvt input pair A B B A with dummies. Fingers 0-1 and 6-7 are XMFB1 and
-    # XMFB2, fingers 2-5 XMIN1 and XMIN2. Even contacts are TAIL.
-    set x_pair 7.235
-    amp_place wh_refresh_amp_pair       $x_pair 0
-    amp_place wh_refresh_amp_pair_dummy 0.79    0
-    amp_place wh_refresh_amp_pair_dummy 13.68   0
+    # lvt input pair as a cross-quad, XMFB1 XMIN1 in the upper row over XMIN2
+    # XMFB2 in the lower row, so that both linear gradients cancel. Each unit
+    # is four 5 um fingers, and each row has a dummy at either end. The rows
+    # share one contact layout, in which the even contacts are TAIL. Their
+    # diffusions are 0.8 um apart to keep the lvt implants 0.38 um apart.
+    set x_pair     7.235
+    set y_pair_row 2.9
+    set y_pair_gap [expr {$y_pair_row - 2.5}]
+    amp_place wh_refresh_amp_pair_upper $x_pair  $y_pair_row
+    amp_place wh_refresh_amp_pair_lower $x_pair -$y_pair_row
+    foreach x {0.79 13.68} {
+        amp_place wh_refresh_amp_pair_dummy_upper $x  $y_pair_row
+        amp_place wh_refresh_amp_pair_dummy_lower $x -$y_pair_row
+    }
     set pair_contacts [amp_contacts $x_pair 1 8]
     set pair_gates    [amp_gates $x_pair 1 8]
-    set y_tail  2.3
-    set y_folda -1.0
-    set y_foldb -2.5
+
+    # TAIL, joined across the gap between the rows
+    set y_tail 2.3
     foreach k {0 2 4 6 8} {
-        amp_via1 [lindex $pair_contacts $k] $y_tail
+        set x [lindex $pair_contacts $k]
+        amp_rect metal1 [expr {$x - 0.115}] -$y_pair_gap [expr {$x + 0.115}] $y_pair_gap
+        amp_via1 $x  $y_tail
+        amp_via1 $x -$y_tail
     }
-    foreach k {1 7} {
-        amp_via1 [lindex $pair_contacts $k] $y_folda
-    }
-    foreach k {3 5} {
-        amp_via1 [lindex $pair_contacts $k] $y_foldb
-    }
-    amp_hwire metal2 $y_folda [lindex $pair_contacts 1] [lindex $pair_contacts 7]
-    amp_hwire metal2 $y_foldb $x_foldb [lindex $pair_contacts 5]
-    amp_via2 $x_folda $y_folda
-    amp_via2 $x_foldb $y_foldb
+    amp_hwire metal2 -$y_tail [lindex $pair_contacts 0] [lindex $pair_contacts 8]
 
-    # FB gates on top, INP gates below
+    # Drains. FOLDA joins XMFB1 (contacts 1 and 3 above) to XMFB2 (5 and 7
+    # below), FOLDB joins XMIN1 (5 and 7 above) to XMIN2 (1 and 3 below).
+    # x_foldb and x_folda mirror about the pair centre and the track heights
+    # are swapped between the rows, so both routes have the same length.
+    set y_folda 4.3
+    set y_foldb 3.3
+    foreach k {1 3} {
+        amp_via1 [lindex $pair_contacts $k]  $y_folda
+        amp_via1 [lindex $pair_contacts $k] -$y_folda
+    }
+    foreach k {5 7} {
+        amp_via1 [lindex $pair_contacts $k]  $y_foldb
+        amp_via1 [lindex $pair_contacts $k] -$y_foldb
+    }
+    amp_hwire metal2  $y_folda [lindex $pair_contacts 1] $x_folda
+    amp_hwire metal2  $y_foldb $x_foldb [lindex $pair_contacts 7]
+    amp_hwire metal2 -$y_folda [lindex $pair_contacts 1] [lindex $pair_contacts 3]
+    amp_hwire metal2 -$y_foldb [lindex $pair_contacts 5] [lindex $pair_contacts 7]
+    amp_via2 $x_folda  $y_folda
+    amp_via2 $x_folda -$y_foldb
+    amp_via2 $x_foldb  $y_foldb
+    amp_via2 $x_foldb -$y_folda
+
+    # Gate strips, one a unit, on the outer contact rows
+    set y_pair_gate [expr {$y_pair_row + 2.82}]
+    foreach y [list $y_pair_gate -$y_pair_gate] {
+        foreach {first last} {0 3 4 7} {
+            amp_rect metal1 [expr {[lindex $pair_gates $first] - 0.48}] [expr {$y - 0.115}] \
+                [expr {[lindex $pair_gates $last] + 0.48}] [expr {$y + 0.115}]
+        }
+    }
+
+    # FB runs on metal2 just inside the upper gate row and INP inside the
+    # lower one, with a stub to each gate. FB drops to XMFB2 by a metal3
+    # column east of the pair. INP climbs to XMIN1 by a column west of the
+    # pair and a metal3 line over the upper gate row.
+    set y_input_line 5.1
+    set x_fb    13.2
+    set x_inp   0.79
+    foreach k {0 1 2 3 4 5 6 7} {
+        set x [lindex $pair_gates $k]
+        amp_via1 $x -$y_pair_gate
+        amp_vwire metal2 $x -$y_input_line -$y_pair_gate 0.3
+        if {$k < 4} {
+            amp_via1 $x $y_pair_gate
+            amp_vwire metal2 $x $y_input_line $y_pair_gate 0.3
+        } else {
+            amp_stack $x $y_pair_gate
+        }
+    }
+    amp_hwire metal2  $y_input_line $x_left $x_fb
+    amp_hwire metal2 -$y_input_line [lindex $pair_gates 4] $x_fb
+    amp_vwire metal3 $x_fb -$y_input_line $y_input_line
+    amp_via2 $x_fb  $y_input_line
+    amp_via2 $x_fb -$y_input_line
+    amp_hwire metal2 -$y_input_line $x_left [lindex $pair_gates 3]
+    amp_via2 $x_inp -$y_input_line
+    amp_vwire metal3 $x_inp -$y_input_line $y_pair_gate
+    amp_hwire metal3 $y_pair_gate $x_inp [lindex $pair_gates 7]
+
+    set y_vdd_ring 6.7
+    foreach x {0.79 13.68} {
+        amp_dummy_tie $x  $y_pair_gate 1  $y_vdd_ring
+        amp_dummy_tie $x -$y_pair_gate 1 -$y_vdd_ring
+    }
+
+    # Gate row of the load, source and pull-up
     set y_gate 5.32
-    foreach k {0 1 6 7} {
-        amp_via1 [lindex $pair_gates $k] $y_gate
-    }
-    amp_hwire metal2 $y_gate $x_left [lindex $pair_gates 7]
-    set x_inp [lindex $pair_gates 2]
-    amp_hwire metal1 -$y_gate [expr {$x_inp - 0.48}] [expr {[lindex $pair_gates 5] + 0.48}] 0.23
-    amp_via1 $x_inp -$y_gate
-    amp_hwire metal2 -$y_gate $x_left $x_inp
-
-    set y_vdd_ring 6.3
-    amp_dummy_tie 0.79  $y_gate 1 $y_vdd_ring
-    amp_dummy_tie 13.68 $y_gate 1 $y_vdd_ring
 
     # Load mirror A B B A with dummies, each half of XMLA and XMLB a unit
     set y_load 3.0
@@ -652,14 +714,14 @@ proc draw_refresh_amp {} {
     amp_via1 $x_pullup $y_gate
     amp_rect metal2 [expr {$x_pullup - 0.15}] $y_gate [expr {$x_pullup + 0.15}] $y_max
 
-    amp_pin FB    metal2 $x_min    $y_gate       w
-    amp_pin INP   metal2 $x_min    -$y_gate      w
-    amp_pin ENB   metal2 $x_min    $y_enb        w
-    amp_pin IBIAS metal2 $x_min    $y_lower_gate w
-    amp_pin EN    metal2 $x_pullup $y_max        n
-    amp_pin VDD   metal1 28.0      $y_max        n
-    amp_pin VSS   metal1 15.0      $y_min        s
-    amp_pin AOUT  metal3 $x_max    $y_cap        e
+    amp_pin FB    metal2 $x_min    $y_input_line  w
+    amp_pin INP   metal2 $x_min    -$y_input_line w
+    amp_pin ENB   metal2 $x_min    $y_enb         w
+    amp_pin IBIAS metal2 $x_min    $y_lower_gate  w
+    amp_pin EN    metal2 $x_pullup $y_max         n
+    amp_pin VDD   metal1 28.0      $y_max         n
+    amp_pin VSS   metal1 15.0      $y_min         s
+    amp_pin AOUT  metal3 $x_max    $y_cap         e
 
     # Origin to the lower-left corner
     box values {*}$bounds

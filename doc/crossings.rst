@@ -82,11 +82,11 @@ page, which scripts/crossings_record.py writes from the same runs.
      - tt_passives_low
    * - function.held_error_mv
      - at most 20
-     - 3.08
-     - 2.73
-     - 1.56
-     - 2.47
-     - 2.20
+     - 3.05
+     - 2.71
+     - 1.54
+     - 2.42
+     - 2.16
    * - function.write_overshoot_mv
      - at most 9.375
      - 0.14
@@ -98,9 +98,9 @@ page, which scripts/crossings_record.py writes from the same runs.
      - at most 4.6875
      - 0.048
      - 0.043
-     - 0.063
+     - 0.062
      - 0.031
-     - 0.063
+     - 0.062
    * - function.refresh_glitch_mv
      - at most 4.6875
      - 0.45
@@ -124,18 +124,18 @@ page, which scripts/crossings_record.py writes from the same runs.
      - 1024.0
    * - stability.phase_margin_deg
      - at least 55
-     - 90.7
-     - 87.7
-     - 89.4
-     - 92.0
-     - 88.1
+     - 90.6
+     - 87.5
+     - 89.2
+     - 91.9
+     - 87.9
    * - stability.phase_margin_open_deg
      - at least 55
-     - 91.5
-     - 88.7
-     - 90.3
-     - 92.7
-     - 89.1
+     - 91.4
+     - 88.5
+     - 90.0
+     - 92.6
+     - 88.8
    * - droop.droop_lsb
      - at most 0.5
      - 0.042

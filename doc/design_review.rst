@@ -78,7 +78,7 @@ schematic because it reads Vdsat by device name.
        (the hold core over 30 seeds at slow_cold, section 3).
      - abs_error_mv: worst of 10 seeds 7.52 mV (at most 20).
        dnl_lsb: 0.047 LSB (at most 0.5, stretch 0.25). Amplifier offset
-       over 30 seeds: 8.89 mV at three sigma (budget 10 mV).
+       over 30 seeds: 8.61 mV at three sigma (budget 10 mV).
    * - R5
      - Minor
      - Co-simulated linearity runs and faults on sampled rows would have
@@ -359,16 +359,16 @@ in mV.
      - Judged as
      - Budget
    * - Amplifier offset
-     - 0.002
-     - 2.963
-     - -7.361
-     - 8.892 (mean and three sigma)
+     - 0.273
+     - 2.780
+     - 6.751
+     - 8.614 (mean and three sigma)
      - 10
    * - Charge injection
-     - -0.096
+     - -0.097
      - 0.074
-     - -0.177
-     - 0.177 (worst)
+     - -0.180
+     - 0.180 (worst)
      - 1
    * - Settling residual
      - -0.012
@@ -377,7 +377,7 @@ in mV.
      - 0.032 (worst)
      - 1
 
-Every term is within its budget. The offset uses 89% of its share, which
+Every term is within its budget. The offset uses 86% of its share, which
 leaves the absolute error (7.52 mV worst of the 10 linearity seeds) well inside
 20 mV because the string, footer and injection terms are far below theirs.
 The same run on the schematic gave 8.896 mV, 0.229 mV and 0.024 mV.

@@ -39,7 +39,7 @@ schematic because it reads Vdsat by device name.
        85 C, 1.6 V crossing), then settle and linearity at slow_cold.
      - Tail source-drain voltage at code 63, slow_cold: 0.359 V (at least
        0.1 V). settle.error_lsb at slow_cold: 0.0009 LSB. linearity.inl_lsb
-       at slow_cold: 0.030 LSB.
+       at slow_cold: 0.012 LSB.
    * - R2
      - Serious
      - With an NMOS mirror load the lvt pair is in triode at code 4 at
@@ -50,7 +50,7 @@ schematic because it reads Vdsat by device name.
      - ``make headroom``, inl and function at fast_hot, phase margin at
        code 4.
      - Pair source-drain voltage at code 4: 0.270 V at fast_hot and 0.228 V
-       at the crossing (at least 0.12 V). Phase margin at code 4: 87.7 deg at
+       at the crossing (at least 0.12 V). Phase margin at code 4: 87.5 deg at
        fast_hot.
    * - R3
      - Serious
@@ -76,8 +76,8 @@ schematic because it reads Vdsat by device name.
        degenerated PMOS mirror, an lvt pair of 40 um2 a side.
      - linearity at slow_cold over 10 mismatch seeds, and ``make offset``
        (the hold core over 30 seeds at slow_cold, section 3).
-     - abs_error_mv: worst of 10 seeds 7.52 mV (at most 20).
-       dnl_lsb: 0.047 LSB (at most 0.5, stretch 0.25). Amplifier offset
+     - abs_error_mv: worst of 10 seeds 6.28 mV (at most 20).
+       dnl_lsb: 0.045 LSB (at most 0.5, stretch 0.25). Amplifier offset
        over 30 seeds: 8.61 mV at three sigma (budget 10 mV).
    * - R5
      - Minor
@@ -86,7 +86,7 @@ schematic because it reads Vdsat by device name.
      - The linearity deck drives EN, SAMPLE and SEL from bench sources in
        the sequencer's window timing, and faults aim at short benches.
      - A whole ``signoff run``, its wall clock recorded in the README.
-     - A whole ``.ci/run`` on a clean clone took 247 s of wall clock on
+     - A whole ``.ci/run`` on a clean clone took 283 s of wall clock on
        8 cores, with both planted faults.
    * - R6
      - Minor
@@ -185,15 +185,15 @@ their covering runs are on signoff/pending.
        codes 4 and 63.
      - stability at every corner: phase_margin_open_deg, bounded to 55 deg
        by the project row stability_open.
-     - phase_margin_open_deg: 91.0 deg at tt, 94.3 deg at slow_cold,
-       88.7 deg at fast_hot.
+     - phase_margin_open_deg: 90.8 deg at tt, 94.2 deg at slow_cold,
+       88.5 deg at fast_hot.
    * - L5
      - Minor
      - The current bench's idle average ended on the next window's EN edge,
        so idle_na read 2.47 nA at fast_hot against 0.80 nA.
      - The idle average ends 1 us before that edge.
      - current at tt.
-     - idle_na: 0.248 nA at tt. average_ua: 0.259 uA.
+     - idle_na: 0.259 nA at tt. average_ua: 0.259 uA.
    * - L6
      - Minor
      - There is no noise estimate (144 uV rms on HOLD from .noise at tt,
@@ -216,7 +216,7 @@ their covering runs are on signoff/pending.
      - The comment now says that the device is in triode there and that the
        loop gain comes from the first stage.
      - stability: dc_gain_c4_db.
-     - dc_gain_c4_db: 63.2 dB at tt, 67.8 dB at slow_cold, 58.8 dB at
+     - dc_gain_c4_db: 63.3 dB at tt, 67.8 dB at slow_cold, 58.6 dB at
        fast_hot.
    * - L9
      - Minor
@@ -286,7 +286,7 @@ flow, and their covering runs are on signoff/pending.
        is high, a write of the code already held and a reset inside a
        window.
      - function at every corner; tests/test_function_figures.py.
-     - held_error_mv: 2.32 mV at tt, 2.09 mV at slow_cold, 2.49 mV at
+     - held_error_mv: 2.28 mV at tt, 2.06 mV at slow_cold, 2.46 mV at
        fast_hot, through 5 writes and 2 resets.
    * - C5
      - Minor
@@ -378,6 +378,6 @@ in mV.
      - 1
 
 Every term is within its budget. The offset uses 86% of its share, which
-leaves the absolute error (7.52 mV worst of the 10 linearity seeds) well inside
+leaves the absolute error (6.28 mV worst of the 10 linearity seeds) well inside
 20 mV because the string, footer and injection terms are far below theirs.
 The same run on the schematic gave 8.896 mV, 0.229 mV and 0.024 mV.

@@ -28,18 +28,18 @@ Every figure below was printed by the `make check` run of this revision (`signof
 
 | Row | Limit | Result | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.047 LSB, worst of 10 seeds | slow_cold | linearity | extracted core |
-| inl | at most 1 LSB | 0.030 LSB | worst of three (slow_cold) | linearity | extracted core |
-| abs_error | at most 20 mV | 7.52 mV, worst of 10 seeds | slow_cold | linearity | extracted core |
+| dnl | at most 0.5 LSB | 0.045 LSB, worst of 10 seeds | slow_cold | linearity | extracted core |
+| inl | at most 1 LSB | 0.015 LSB | worst of three (tt) | linearity | extracted core |
+| abs_error | at most 20 mV | 6.28 mV, worst of 10 seeds | slow_cold | linearity | extracted core |
 | settle | at most 0.5 LSB | 0.0009 LSB | slow_cold | settle | extracted core |
 | droop | at most 0.5 LSB | 0.064 LSB over 1.024 ms | fast_hot | droop | extracted hold core alone |
-| phase_margin | at least 55 deg | 87.7 deg (code 4) | worst of three (fast_hot) | stability | extracted hold core alone |
+| phase_margin | at least 55 deg | 87.5 deg (code 4) | worst of three (fast_hot) | stability | extracted hold core alone |
 | average_current | at most 1.2 uA | 0.259 uA | tt | current | extracted core |
 | model_agreement | at most 2 mV | not built | tt | model | model |
-| dnl_stretch | at most 0.25 LSB | 0.047 LSB | slow_cold | linearity | extracted core |
+| dnl_stretch | at most 0.25 LSB | 0.045 LSB | slow_cold | linearity | extracted core |
 | droop_stretch | at most 0.5 LSB | 0.251 LSB over 4 ms | fast_hot | droop | extracted hold core alone |
-| function_typical | at most 20 mV | 2.32 mV | tt | function | extracted core |
-| function_corners | at most 20 mV | 2.49 mV | worst of three (fast_hot) | function | extracted core |
+| function_typical | at most 20 mV | 2.28 mV | tt | function | extracted core |
+| function_corners | at most 20 mV | 2.46 mV | worst of three (fast_hot) | function | extracted core |
 | sample_lead | at least 4 us | 5.00 us | every corner | function | extracted core |
 | refresh_period | 1023.5 to 1024.5 us | 1024.0 us | every corner | function | extracted core |
 | startup | at most 0.5 LSB | 0.0019 LSB | worst of three (fast_hot) | startup | extracted core |
@@ -47,13 +47,13 @@ Every figure below was printed by the `make check` run of this revision (`signof
 | aout_error (project) | at most 4.69 mV | 0.28 mV | worst of three (fast_hot) | function | extracted core |
 | refresh_glitch (project) | at most 4.69 mV | 0.62 mV | worst of three (fast_hot) | function | extracted core |
 | write_overshoot (project) | at most 9.375 mV | 0.23 mV | worst of three (fast_hot) | function | extracted core |
-| stability_open (project) | at least 55 deg | 88.7 deg (code 4) | worst of three (fast_hot) | stability | extracted hold core alone |
+| stability_open (project) | at least 55 deg | 88.5 deg (code 4) | worst of three (fast_hot) | stability | extracted hold core alone |
 | settle_final_drift (project) | at most 0.05 LSB | 0 LSB | slow_cold | settle | extracted core |
 | startup_final_drift (project) | at most 0.05 LSB | 0 LSB | every corner | startup | extracted core |
 | logic_bench, logic_reset | 0 | not built | | logic | |
 | flow_violations, slack_slow, slack_fast | 0, at least 0 ns | not built | | flow | |
 
-The drawn hold core passes DRC with no error in KLayout's deck and in Magic's full rules, and LVS matches its 50 devices and 11 ports (`signoff run signoff/wh_hold_core.toml`, SIGNOFF PASS). Its extraction adds 471.6 fF of wiring. Against the schematic with estimated wire loads, the droop rose from 0.053 LSB to 0.064 LSB and the worst phase margin moved from 88.4 deg to 87.7 deg (`signoff sim` of the droop and stability benches at fast_hot, before and after the layout key was set).
+The drawn hold core passes DRC with no error in KLayout's deck and in Magic's full rules, and LVS matches its 50 devices and 11 ports (`signoff run signoff/wh_hold_core.toml`, SIGNOFF PASS). Its extraction adds 487.7 fF of wiring. Against the schematic with estimated wire loads, the droop rose from 0.053 LSB to 0.064 LSB and the worst phase margin moved from 88.4 deg to 87.5 deg (the droop and stability benches at fast_hot, by `signoff sim` before the layout key was set and by this run after).
 
 The held error of the function run is largest while the reset code (0) is held, where the amplifier cannot follow the bottom tap below its output floor of a few millivolts. A code write charges HOLD through the series resistor with a time constant of about 1.1 us. The write overshoot is largest for the write of the code already held, where the figure judges both directions and so counts the previous window's charge-injection step of a few tenths of a millivolt. The full-scale writes overshoot by less than 0.02 mV. The settle and startup rows compare HOLD with a second copy of the IP that keeps SAMPLE high at code 63 on supplies of its own. The rows marked (project) belong to the project's own configuration.
 
@@ -103,7 +103,7 @@ Each bench is a plain ngspice deck in benches/. The whole-circuit decks run the 
 | headroom | amplifier as a follower at codes 4 and 63 | none (review findings R1, R2, L3) | 2 s |
 | offset | hold core, one window at codes 4, 32 and 63 | none (error budget) | 2 s |
 
-A whole `.ci/run` on a clean clone of this revision took 247 s of wall clock on an 8-core machine, 219 s of it in the spec check of signoff/windowhold_dac.toml, which runs the benches side by side. Both planted faults were caught in that run.
+A whole `.ci/run` on a clean clone of this revision took 283 s of wall clock on an 8-core machine, 249 s of it in the spec check of signoff/windowhold_dac.toml, which runs the benches side by side. Both planted faults were caught in that run.
 
 ## 4. Contents
 

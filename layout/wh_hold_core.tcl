@@ -177,7 +177,7 @@ proc amp_mos {cell device w l nf topc botc} {
 }
 
 # Magic 8.3 writes the RPM implant of these cells only on the first CIF pass
-# of a session. The GDS must be written once, before any full DRC check.
+# of a Magic run. The GDS must be written once, before any full DRC check.
 proc amp_resistor {cell device l segments} {
     load $cell -silent
     box values 0 0 0 0

@@ -86,7 +86,7 @@ schematic because it reads Vdsat by device name.
      - The linearity deck drives EN, SAMPLE and SEL from bench sources in
        the sequencer's window timing, and faults aim at short benches.
      - A whole ``signoff run``, its wall clock recorded in the README.
-     - A whole ``.ci/run`` on a clean clone took 283 s of wall clock on
+     - A whole ``.ci/run`` on a clean clone took 287 s of wall clock on
        8 cores, with both planted faults.
    * - R6
      - Minor

@@ -103,7 +103,7 @@ Each bench is a plain ngspice deck in benches/. The whole-circuit decks run the 
 | headroom | amplifier as a follower at codes 4 and 63 | none (review findings R1, R2, L3) | 2 s |
 | offset | hold core, one window at codes 4, 32 and 63 | none (error budget) | 2 s |
 
-A whole `.ci/run` on a clean clone of this revision took 283 s of wall clock on an 8-core machine, 249 s of it in the spec check of signoff/windowhold_dac.toml, which runs the benches side by side. Both planted faults were caught in that run.
+A whole `.ci/run` on a clean clone of this revision took 287 s of wall clock on an 8-core machine, 256 s of it in the spec check of signoff/windowhold_dac.toml, which runs the benches side by side. Both planted faults were caught in that run.
 
 ## 4. Contents
 

@@ -64,7 +64,9 @@ Fix
 The resistor of the third attempt is kept. The amplifier's devices are
 unchanged by it. The settle row at slow_cold gave 0.0025 LSB (was 0.0008 LSB),
 and the droop row at fast_hot is unchanged at 0.053 LSB (both ``signoff sim``
-on the schematic). The phase margin rose to 89 to 101 degrees, because the
-hold capacitor is now behind 100 kohm. The function deck prints
+on the schematic). The phase margin of the stability bench at the three
+corners (``signoff sim``, schematic) rose to 89 to 101 degrees, because the
+hold capacitor is now behind 100 kohm. On the extracted core the worst is
+87.5 degrees, at fast_hot. The function deck prints
 write_overshoot_mv for every write, bounded to 1 LSB by the project row
 write_overshoot at every corner.

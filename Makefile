@@ -15,8 +15,8 @@ CORNER        ?= tt
 CORES         ?= 4
 
 MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS    := build/layout/wh_hold_core.gds
-LAYOUT_FIGURE := doc/figures/wh_hold_core_layout.png
+LAYOUT_CELLS  := wh_hold_core wh_select_core
+LAYOUT_GDS    := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Compiler flags from the environment stay out of the Verilator build, so that
 # no -march=native reaches gcc 12, which miscompiles under it on some hosts.
@@ -104,17 +104,22 @@ datasheet-figures:
 	    doc/figures/function_tt.png
 
 # ------------------------------------------------------------------------------
-# Hold core layout
+# Core layouts
 # ------------------------------------------------------------------------------
 
 layout:
 	rm -f $(LAYOUT_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wh_hold_core.tcl </dev/null
-	@test -s $(LAYOUT_GDS)
+	@for cell in $(LAYOUT_CELLS); do \
+	    echo "magic layout/$$cell.tcl"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
+	    test -s build/layout/$$cell.gds || exit 1; \
+	done
 
 # $(PYTHON_EXE) is the interpreter that carries the klayout module.
 layout-figure: layout
-	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_GDS) $(LAYOUT_FIGURE)
+	@for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sequencer model for d_cosim

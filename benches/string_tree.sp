@@ -48,19 +48,8 @@ RSEL5     sel5_src    SEL5    1k
 * ------------------------------------------------------------------------------
 * blocks under test
 * ------------------------------------------------------------------------------
-XDRV EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 EN_STR EN_AMP ENB_AMP
-+ S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 SW SWB VDD VSS wh_drivers
-
-XSTR VREF EN_STR T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35
-+ T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54
-+ T55 T56 T57 T58 T59 T60 T61 T62 T63 VSS wh_string
-
-XTREE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
-+ T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38
-+ T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57
-+ T58 T59 T60 T61 T62 T63 S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 OUT VSS
-+ wh_tree
+XSEL VDD VSS VREF EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 OUT EN_AMP ENB_AMP SW SWB
++ wh_select_core
 
 * ------------------------------------------------------------------------------
 * loads
@@ -77,18 +66,23 @@ XMSWBLOAD VSS  SWB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 CENAMP    EN_AMP   VSS  50f
 CENBAMP   ENB_AMP  VSS  50f
 
+* wires between the two cores
+CSW       SW       VSS  10f
+CSWB      SWB      VSS  10f
+
 * ------------------------------------------------------------------------------
 * run and figures
 * ------------------------------------------------------------------------------
 .control
-save v(OUT) v(VDD) v(vref_src) v(SW) v(SWB) v(ENB_AMP) v(T0) i(VDD) i(VREFSRC)
-* the six switches that carry tap 63
-save @m.xtree.xm0_63.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm0_63.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm0_63.msky130_fd_pr__nfet_01v8[gds]
-save @m.xtree.xm1_31.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm1_31.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm1_31.msky130_fd_pr__nfet_01v8[gds]
-save @m.xtree.xm2_15.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm2_15.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm2_15.msky130_fd_pr__nfet_01v8[gds]
-save @m.xtree.xm3_7.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm3_7.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm3_7.msky130_fd_pr__nfet_01v8[gds]
-save @m.xtree.xm4_3.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm4_3.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm4_3.msky130_fd_pr__nfet_01v8[gds]
-save @m.xtree.xm5_1.msky130_fd_pr__nfet_01v8[vgs] @m.xtree.xm5_1.msky130_fd_pr__nfet_01v8[vth] @m.xtree.xm5_1.msky130_fd_pr__nfet_01v8[gds]
+save v(OUT) v(VDD) v(vref_src) v(SW) v(SWB) v(ENB_AMP) v(xsel.T0) i(VDD) i(VREFSRC)
+* The six switches that carry tap 63. Device parameters are read by
+* instance name, which only the schematic keeps (signoff sim --schematic).
+save @m.xsel.xtree.xm0_63.msky130_fd_pr__nfet_01v8[vgs] @m.xsel.xtree.xm0_63.msky130_fd_pr__nfet_01v8[vth] @m.xsel.xtree.xm0_63.msky130_fd_pr__nfet_01v8[gds]
+save @m.xsel.xtree.xm1_31.msky130_fd_pr__nfet_01v8[vgs] @m.xsel.xtree.xm1_31.msky130_fd_pr__nfet_01v8[vth] @m.xsel.xtree.xm1_31.msky130_fd_pr__nfet_01v8[gds]
+save @m.xsel.xtree.xm2_15.msky130_fd_pr__nfet_01v8[vgs] @m.xsel.xtree.xm2_15.msky130_fd_pr__nfet_01v8[vth] @m.xsel.xtree.xm2_15.msky130_fd_pr__nfet_01v8[gds]
+save @m.xsel.xtree.xm3_7.msky130_fd_pr__nfet_01v8[vgs] @m.xsel.xtree.xm3_7.msky130_fd_pr__nfet_01v8[vth] @m.xsel.xtree.xm3_7.msky130_fd_pr__nfet_01v8[gds]
+save @m.xsel.xtree.xm4_3.msky130_fd_pr__nfet_01v8[vgs] @m.xsel.xtree.xm4_3.msky130_fd_pr__nfet_01v8[vth] @m.xsel.xtree.xm4_3.msky130_fd_pr__nfet_01v8[gds]
+save @m.xsel.xtree.xm5_1.msky130_fd_pr__nfet_01v8[vgs] @m.xsel.xtree.xm5_1.msky130_fd_pr__nfet_01v8[vth] @m.xsel.xtree.xm5_1.msky130_fd_pr__nfet_01v8[gds]
 * At the default tolerance the solver crosses the SW edge in one 0.8 ns step,
 * which hides the order of SW and SWB.
 option reltol=1e-4
@@ -187,9 +181,9 @@ set vgs_name = ".msky130_fd_pr__nfet_01v8[vgs]"
 set vth_name = ".msky130_fd_pr__nfet_01v8[vth]"
 set gds_name = ".msky130_fd_pr__nfet_01v8[gds]"
 foreach switch xm0_63 xm1_31 xm2_15 xm3_7 xm4_3 xm5_1
-  meas tran vgs_on FIND @m.xtree.$switch$vgs_name AT=$&t_probe
-  meas tran vth_on FIND @m.xtree.$switch$vth_name AT=$&t_probe
-  meas tran gds_on FIND @m.xtree.$switch$gds_name AT=$&t_probe
+  meas tran vgs_on FIND @m.xsel.xtree.$switch$vgs_name AT=$&t_probe
+  meas tran vth_on FIND @m.xsel.xtree.$switch$vth_name AT=$&t_probe
+  meas tran gds_on FIND @m.xsel.xtree.$switch$gds_name AT=$&t_probe
   if vgs_on - vth_on < overdrive_v
     let overdrive_v = vgs_on - vth_on
   end
@@ -199,7 +193,7 @@ echo "tree_overdrive_v_63 = $&overdrive_v"
 echo "tree_path_kohm_63 = $&path_kohm"
 
 * footer on-resistance from the bottom tap and the string current
-meas tran v_foot AVG v(T0) FROM=132e-6 TO=142e-6
+meas tran v_foot AVG v(xsel.T0) FROM=132e-6 TO=142e-6
 meas tran i_foot AVG i(VREFSRC) FROM=132e-6 TO=142e-6
 let footer_ohm = abs(v_foot / i_foot)
 echo "footer_ohm = $&footer_ohm"

@@ -20,7 +20,7 @@ LAST_CODE  = 63
 CODES      = 64
 
 
-def held_by_code(rows):
+def held_by_code(rows, what="held voltage"):
     held = {}
     for code, volts in rows:
         if code != int(code):
@@ -31,7 +31,7 @@ def held_by_code(rows):
         held[code] = volts
     missing = [code for code in range(FIRST_CODE, LAST_CODE + 1) if code not in held]
     if missing:
-        raise MeasurementError(f"codes {missing} have no held voltage")
+        raise MeasurementError(f"codes {missing} have no {what}")
     return held
 
 

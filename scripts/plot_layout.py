@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_layout.py   hold core layout picture from its GDS
+# plot_layout.py   core layout picture from its GDS
 # ------------------------------------------------------------------------------
-"""Render the hold core layout, as read from its GDS, to a PNG with KLayout.
+"""Render a drawn core, as read from its GDS, to a PNG with KLayout.
 
 Usage: plot_layout.py GDS PNG   (run with $PYTHON_EXE, which has klayout)
 """
@@ -14,7 +14,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 1100
-HEIGHT = 760
+HEIGHTS = (420, 760)
 MARGIN = 0.08
 
 # GDS layer/datatype pairs shown, and their colours
@@ -80,9 +80,13 @@ def main(arguments):
 
     add_layers(view, layout)
     view.max_hier()
-    view.zoom_box(box.enlarged(MARGIN * box.width(), MARGIN * box.height()))
+    frame = box.enlarged(MARGIN * box.width(), MARGIN * box.height())
+    view.zoom_box(frame)
+
+    # A long, low cell gets a lower picture rather than a band of white
+    height = min(max(round(WIDTH * frame.height() / frame.width()), HEIGHTS[0]), HEIGHTS[1])
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
-    view.save_image(target, WIDTH, HEIGHT)
+    view.save_image(target, WIDTH, height)
     print(f"wrote {target} from {source}")
     return 0
 

@@ -43,19 +43,8 @@ RSEL5     SEL5_SOURCE    SEL5    1k
 * ------------------------------------------------------------------------------
 * Blocks under test
 * ------------------------------------------------------------------------------
-XDRV  EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 EN_STR EN_AMP ENB_AMP
-+     S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 SW SWB VDD VSS wh_drivers
-
-XSTR  VREF EN_STR T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+     T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35
-+     T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54
-+     T55 T56 T57 T58 T59 T60 T61 T62 T63 VSS wh_string
-
-XTREE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
-+     T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38
-+     T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57
-+     T58 T59 T60 T61 T62 T63 S0 S1 S2 S3 S4 S5 SB0 SB1 SB2 SB3 SB4 SB5 OUT VSS
-+     wh_tree
+XSEL  VDD VSS VREF EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 OUT EN_AMP ENB_AMP SW SWB
++     wh_select_core
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -68,25 +57,11 @@ COUT      OUT  VSS  25f
 XMSWLOAD  VSS  SW   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSWBLOAD VSS  SWB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads of the top level
+* wire loads of the top level between the two cores
 CSW       SW       VSS  10f
 CSWB      SWB      VSS  10f
-CENSTR    EN_STR   VSS  15f
 CENAMP    EN_AMP   VSS  15f
 CENBAMP   ENB_AMP  VSS  15f
-CVREF     VREF     VSS  20f
-CS0       S0       VSS  25f
-CS1       S1       VSS  22f
-CS2       S2       VSS  19f
-CS3       S3       VSS  16f
-CS4       S4       VSS  13f
-CS5       S5       VSS  10f
-CSB0      SB0      VSS  25f
-CSB1      SB1      VSS  22f
-CSB2      SB2      VSS  19f
-CSB3      SB3      VSS  16f
-CSB4      SB4      VSS  13f
-CSB5      SB5      VSS  10f
 
 .control
 save v(OUT)

@@ -23,6 +23,7 @@ headroom: refresh amplifier as a follower at codes 4 and 63, from the parked sta
 * ------------------------------------------------------------------------------
 VDD       VDD       0         {vdd}
 VDDB      VDDB      0         {vdd}
+VREG      VREG      0         {vdd}
 VSS       VSS       0         0
 
 VEN       ENS       0         PWL(0 0  0.5u 0  0.505u {vdd})
@@ -42,7 +43,7 @@ RTAP4    TAPS4    INP4     200k
 Xbias4   IBIAS4S  EN       VDDB    VSS  wh_bench_ibias
 VIB4     IBIAS4S  IBIAS4   0
 Xcore4   INP4     AOUT4    AOUT4   HOLD4   EN ENB SW SWB IBIAS4 VDD VSS wh_hold_core
-Xload4   HOLD4    VDD      wh_gate_load
+Xload4   HOLD4    VREG     VSS wh_gate_load
 
 * ------------------------------------------------------------------------------
 * Code 63, hold capacitor starting at code 4
@@ -52,7 +53,7 @@ RTAP63   TAPS63   INP63    200k
 Xbias63  IBIAS63S EN       VDDB    VSS  wh_bench_ibias
 VIB63    IBIAS63S IBIAS63  0
 Xcore63  INP63    AOUT63   AOUT63  HOLD63  EN ENB SW SWB IBIAS63 VDD VSS wh_hold_core
-Xload63  HOLD63   VDD      wh_gate_load
+Xload63  HOLD63   VREG     VSS wh_gate_load
 
 * ------------------------------------------------------------------------------
 * Input step from code 4 to 63 at 10 us, switch open, for the Miller slew
@@ -66,7 +67,7 @@ VSHUT    SHUTS    0        {vdd}
 ROPEN    OPENS    OPEN     1k
 RSHUT    SHUTS    SHUT     1k
 XcoreS   INPS     AOUTS    AOUTS   HOLDS   EN ENB OPEN SHUT IBIASS VDD VSS wh_hold_core
-XloadS   HOLDS    VDD      wh_gate_load
+XloadS   HOLDS    VREG     VSS wh_gate_load
 
 .ic v(HOLD4)={code_high * vref / 64} v(HOLD63)={code_low * vref / 64}
 

@@ -49,7 +49,7 @@ RSEL5    SEL5_SOURCE    SEL5    1k
 * ------------------------------------------------------------------------------
 XDAC   VDD 0 VREF IBIAS EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 HOLD windowhold_dac
 XBIAS  IBIAS EN VDDB 0 wh_bench_ibias
-XLOAD  HOLD VREG wh_gate_load
+XLOAD  HOLD VREG 0 wh_gate_load
 
 .control
 save v(HOLD)

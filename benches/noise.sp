@@ -11,6 +11,7 @@ windowhold_dac noise: noise on HOLD with the window open, codes 4 and 63
 * at its middle tap, to show that the poly units make their thermal noise.
 
 .include spice/windowhold_dac.sp
+.include spice/wh_string.sp
 .include benches/common/bench_parts.sp
 
 * ------------------------------------------------------------------------------
@@ -31,15 +32,16 @@ RLOW     LOW_SOURCE   LOW   1k
 * ------------------------------------------------------------------------------
 XDAC63   VDD 0 VREF IBIAS63 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HOLD63 windowhold_dac
 XBIAS63  IBIAS63 HIGH VDDB 0 wh_bench_ibias
-XLOAD63  HOLD63 VREG wh_gate_load
+XLOAD63  HOLD63 VREG 0 wh_gate_load
 
 XDAC4    VDD 0 VREF IBIAS4  HIGH HIGH LOW LOW HIGH LOW LOW LOW HOLD4 windowhold_dac
 XBIAS4   IBIAS4  HIGH VDDB 0 wh_bench_ibias
-XLOAD4   HOLD4  VREG wh_gate_load
+XLOAD4   HOLD4  VREG 0 wh_gate_load
 
 * ------------------------------------------------------------------------------
 * Lone string, footer on
 * ------------------------------------------------------------------------------
+* The schematic string, because the drawn select core has no port at its taps
 XSTRING  VREF HIGH T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 +        T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38
 +        T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58

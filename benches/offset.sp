@@ -25,6 +25,7 @@ offset: hold core error terms at codes 4, 32 and 63, one mismatch sample
 * ------------------------------------------------------------------------------
 VDD       VDD       0         {vdd}
 VDDB      VDDB      0         {vdd}
+VREG      VREG      0         {vdd}
 VSS       VSS       0         0
 
 VEN       ENS       0         PWL(0 0  1u 0  1.005u {vdd}  25u {vdd}  25.005u 0)
@@ -43,19 +44,19 @@ VTAP4     TAPS4     0         {code_low * vref / 64}
 RTAP4     TAPS4     INP4      200k
 Xbias4    IBIAS4    EN        VDDB      VSS wh_bench_ibias
 Xcore4    INP4      AOUT4     AOUT4     HOLD4     EN ENB SW SWB IBIAS4 VDD VSS wh_hold_core
-Xload4    HOLD4     VDD       wh_gate_load
+Xload4    HOLD4     VREG      VSS wh_gate_load
 
 VTAP32    TAPS32    0         {code_mid * vref / 64}
 RTAP32    TAPS32    INP32     200k
 Xbias32   IBIAS32   EN        VDDB      VSS wh_bench_ibias
 Xcore32   INP32     AOUT32    AOUT32    HOLD32    EN ENB SW SWB IBIAS32 VDD VSS wh_hold_core
-Xload32   HOLD32    VDD       wh_gate_load
+Xload32   HOLD32    VREG      VSS wh_gate_load
 
 VTAP63    TAPS63    0         {code_high * vref / 64}
 RTAP63    TAPS63    INP63     200k
 Xbias63   IBIAS63   EN        VDDB      VSS wh_bench_ibias
 Xcore63   INP63     AOUT63    AOUT63    HOLD63    EN ENB SW SWB IBIAS63 VDD VSS wh_hold_core
-Xload63   HOLD63    VDD       wh_gate_load
+Xload63   HOLD63    VREG      VSS wh_gate_load
 
 .control
 save v(AOUT4) v(AOUT32) v(AOUT63) v(HOLD4) v(HOLD32) v(HOLD63)

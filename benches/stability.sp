@@ -1,13 +1,16 @@
 stability: refresh amplifier loop gain, switch closed and open, codes 4 and 63
 
 * ------------------------------------------------------------------------------
-* stability.sp   loop gain broken at FB, codes 4 and 63
+* stability.sp   loop gain at the FB tap, codes 4 and 63
 * ------------------------------------------------------------------------------
-* The loop is closed for DC through LBREAK and opened for AC, with the
-* stimulus coupled into FB through CBREAK. With the switch on, the amplifier
-* sees the switch resistance in series with the hold capacitor and gate load.
-* A second copy at each code has the switch off, as in the cycles before
-* SAMPLE rises, so the amplifier drives its own output node alone.
+* The loop stays closed through a probe between AOUT and FB: a 0 V source in
+* series (VPROBE) and a current source into AOUT (IPROBE). One AC run drives
+* the voltage source and a second the current source, and the two are combined
+* by Tian's method, so AOUT keeps every load, the FB half of the pair
+* included. With the switch on, the amplifier sees the switch resistance in
+* series with the hold capacitor and gate load. A second copy at each code has
+* the switch off, as in the cycles before SAMPLE rises, so the amplifier
+* drives its own output node alone.
 
 .include spice/wh_hold_core.sp
 .include benches/common/bench_parts.sp
@@ -20,6 +23,7 @@ stability: refresh amplifier loop gain, switch closed and open, codes 4 and 63
 * ------------------------------------------------------------------------------
 VDD       VDD       0         {vdd}
 VDDB      VDDB      0         {vdd}
+VREG      VREG      0         {vdd}
 VSS       VSS       0         0
 VEN       ENS       0         {vdd}
 VENB      ENBS      0         0
@@ -33,7 +37,6 @@ RSW       SWS       SW        1k
 RSWB      SWBS      SWB       1k
 RSWOFF    SWOFFS    SWOFF     1k
 RSWBOFF   SWBOFFS   SWBOFF    1k
-VSTIM     STIM      0         dc 0 ac 1
 
 * ------------------------------------------------------------------------------
 * Code 4
@@ -42,9 +45,9 @@ VTAP4     TAPS4     0         {code_low * vref / 64}
 RTAP4     TAPS4     INP4      200k
 Xbias4    IBIAS4    EN        VDDB    VSS  wh_bench_ibias
 Xcore4    INP4      FB4       AOUT4   HOLD4   EN ENB SW SWB IBIAS4 VDD VSS wh_hold_core
-Xload4    HOLD4     VDD       wh_gate_load
-LBREAK4   AOUT4     FB4       1G
-CBREAK4   STIM      FB4       1
+Xload4    HOLD4     VREG      VSS wh_gate_load
+VPROBE4   FB4       AOUT4     dc 0 ac 1
+IPROBE4   0         AOUT4     dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Code 63
@@ -53,37 +56,80 @@ VTAP63    TAPS63    0         {code_high * vref / 64}
 RTAP63    TAPS63    INP63     200k
 Xbias63   IBIAS63   EN        VDDB    VSS  wh_bench_ibias
 Xcore63   INP63     FB63      AOUT63  HOLD63  EN ENB SW SWB IBIAS63 VDD VSS wh_hold_core
-Xload63   HOLD63    VDD       wh_gate_load
-LBREAK63  AOUT63    FB63      1G
-CBREAK63  STIM      FB63      1
+Xload63   HOLD63    VREG      VSS wh_gate_load
+VPROBE63  FB63      AOUT63    dc 0 ac 1
+IPROBE63  0         AOUT63    dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Switch open, codes 4 and 63
 * ------------------------------------------------------------------------------
 * RHOLD keeps the isolated hold node at its code for the operating point.
+* Each copy has its own input resistor, because the pair's gate capacitance
+* would couple one copy's tail into another's input through a shared one.
+RTAP4O    TAPS4     INP4O     200k
 Xbias4o   IBIAS4O   EN        VDDB    VSS  wh_bench_ibias
-Xcore4o   INP4      FB4O      AOUT4O  HOLD4O  EN ENB SWOFF SWBOFF IBIAS4O VDD VSS wh_hold_core
-Xload4o   HOLD4O    VDD       wh_gate_load
-LBREAK4O  AOUT4O    FB4O      1G
-CBREAK4O  STIM      FB4O      1
+Xcore4o   INP4O     FB4O      AOUT4O  HOLD4O  EN ENB SWOFF SWBOFF IBIAS4O VDD VSS wh_hold_core
+Xload4o   HOLD4O    VREG      VSS wh_gate_load
+VPROBE4O  FB4O      AOUT4O    dc 0 ac 1
+IPROBE4O  0         AOUT4O    dc 0 ac 0
 RHOLD4O   TAPS4     HOLD4O    1G
 
+RTAP63O   TAPS63    INP63O    200k
 Xbias63o  IBIAS63O  EN        VDDB    VSS  wh_bench_ibias
-Xcore63o  INP63     FB63O     AOUT63O HOLD63O EN ENB SWOFF SWBOFF IBIAS63O VDD VSS wh_hold_core
-Xload63o  HOLD63O   VDD       wh_gate_load
-LBREAK63O AOUT63O   FB63O     1G
-CBREAK63O STIM      FB63O     1
+Xcore63o  INP63O    FB63O     AOUT63O HOLD63O EN ENB SWOFF SWBOFF IBIAS63O VDD VSS wh_hold_core
+Xload63o  HOLD63O   VREG      VSS wh_gate_load
+VPROBE63O FB63O     AOUT63O   dc 0 ac 1
+IPROBE63O 0         AOUT63O   dc 0 ac 0
 RHOLD63O  TAPS63    HOLD63O   1G
+
+* ------------------------------------------------------------------------------
+* Gate load alone, for its capacitance on HOLD
+* ------------------------------------------------------------------------------
+VGATE4    GATE4     0         dc {code_low * vref / 64} ac 1
+VGATE63   GATE63    0         dc {code_high * vref / 64} ac 1
+Xgate4    GATE4     VREG      VSS wh_gate_load
+Xgate63   GATE63    VREG      VSS wh_gate_load
 
 .control
 save v(AOUT4) v(FB4) v(AOUT63) v(FB63) v(AOUT4O) v(FB4O) v(AOUT63O) v(FB63O)
-ac dec 40 1 100meg
++    i(VPROBE4) i(VPROBE63) i(VPROBE4O) i(VPROBE63O) i(VGATE4) i(VGATE63)
 
-* Loop gain and its unwrapped phase
-let loop4        = -v(AOUT4) / v(FB4)
-let loop63       = -v(AOUT63) / v(FB63)
-let loop4o       = -v(AOUT4O) / v(FB4O)
-let loop63o      = -v(AOUT63O) / v(FB63O)
+* Voltage injection: Tv = -v(AOUT) / v(FB)
+ac dec 40 1 100meg
+let tv4   = -v(AOUT4) / v(FB4)
+let tv63  = -v(AOUT63) / v(FB63)
+let tv4o  = -v(AOUT4O) / v(FB4O)
+let tv63o = -v(AOUT63O) / v(FB63O)
+
+* Gate load capacitance at 10 kHz
+let gate4_ff  = -imag(i(VGATE4)) / (2 * pi * frequency) * 1e15
+let gate63_ff = -imag(i(VGATE63)) / (2 * pi * frequency) * 1e15
+meas ac gate4     find gate4_ff  at=10k
+meas ac gate63    find gate63_ff at=10k
+echo "gate_load_c4_ff = $&gate4"
+echo "gate_load_c63_ff = $&gate63"
+
+* Current injection into AOUT: Ti = (1 - i) / i, where i = -i(VPROBE) is the
+* share that flows on to FB
+alter @VPROBE4[acmag]   = 0
+alter @VPROBE63[acmag]  = 0
+alter @VPROBE4O[acmag]  = 0
+alter @VPROBE63O[acmag] = 0
+alter @IPROBE4[acmag]   = 1
+alter @IPROBE63[acmag]  = 1
+alter @IPROBE4O[acmag]  = 1
+alter @IPROBE63O[acmag] = 1
+ac dec 40 1 100meg
+let ti4   = (1 + i(VPROBE4)) / -i(VPROBE4)
+let ti63  = (1 + i(VPROBE63)) / -i(VPROBE63)
+let ti4o  = (1 + i(VPROBE4O)) / -i(VPROBE4O)
+let ti63o = (1 + i(VPROBE63O)) / -i(VPROBE63O)
+
+* Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) and its unwrapped phase
+let loop4        = (ac1.tv4 * ti4 - 1) / (ac1.tv4 + ti4 + 2)
+let loop63       = (ac1.tv63 * ti63 - 1) / (ac1.tv63 + ti63 + 2)
+let loop4o       = (ac1.tv4o * ti4o - 1) / (ac1.tv4o + ti4o + 2)
+let loop63o      = (ac1.tv63o * ti63o - 1) / (ac1.tv63o + ti63o + 2)
 let gain4_db     = db(loop4)
 let gain63_db    = db(loop63)
 let gain4o_db    = db(loop4o)

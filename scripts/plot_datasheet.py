@@ -92,7 +92,7 @@ def plot_transfer(pyplot, spec, target):
     axes[2].set_xlabel("code")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"Transfer at {TRANSFER_CORNER}: model and extracted hold core", fontsize=10)
+    figure.suptitle(f"Transfer at {TRANSFER_CORNER}: model and extracted cores", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
 
@@ -148,6 +148,11 @@ def plot_current(pyplot, spec, target):
     window = [index for index, moment in enumerate(time) if time[rise] - 2e-6 <= moment <= time[rise] + 30e-6]
     axes[1].plot([(time[index] - time[rise]) * 1e6 for index in window], [total[index] for index in window],
                  color="tab:blue", linewidth=1)
+    # window means for the datasheet's current split
+    inside = [index for index, moment in enumerate(time) if time[rise] + 5e-6 <= moment <= time[rise] + 22e-6]
+    for name in ("supply", "reference", "bias"):
+        mean = sum(abs(table[name][index]) for index in inside) / len(inside)
+        print(f"current window mean, {name}: {mean * 1e6:.3f} uA")
     axes[1].set_xlabel("time after EN rises for the write of code 32 (us)")
     axes[1].set_ylabel("current (uA)")
     for axis in axes:

@@ -18,8 +18,22 @@ BREF REF  VSS  I = 500n * min(max(v(EN, VSS) / max(v(VDDB, VSS), 0.5), 0), 1)
 * ------------------------------------------------------------------------------
 * Regulator error-amplifier gate
 * ------------------------------------------------------------------------------
-* PMOS input device of the standby regulator, held in inversion so that HOLD
-* sees its full gate capacitance (about 0.2 pF).
-.subckt wh_gate_load G VDD
-XM1  VDD  G    VDD  VDD  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Input device of the standby regulator's error amplifier, with its source and
+* well on a tail fed from VREG, so the tail follows HOLD and VREG reaches HOLD
+* only through the tail source's output capacitance. The tail carries 500 nA,
+* a standby regulator's error-amplifier current, at which the input device
+* stays saturated at code 4 (fast_hot) and the tail source keeps 0.2 V at
+* code 63 (slow_cold, 1.6 V). The reference follows VREG below 1 V so that the
+* mirror stays defined while VREG ramps from 0 V.
+.subckt wh_gate_load G VREG VSS
+* tail mirror, 2/4 as in wh_bench_ibias
+XMREF   REF    REF    VREG  VREG  sky130_fd_pr__pfet_01v8      w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMTAIL  TAIL   REF    VREG  VREG  sky130_fd_pr__pfet_01v8      w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
+BREF    REF    VSS    I = 500n * min(max(v(VREG, VSS), 0), 1)
+
+* input device, 20 um2 of gate
+XMIN    DRAIN  G      TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt  w=4  l=5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* diode load, wide lvt so that its gate sits low enough for code 4
+XMLOAD  DRAIN  DRAIN  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends wh_gate_load

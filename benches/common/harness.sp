@@ -40,6 +40,6 @@ XDAC   VDD 0 VREF IB_IN EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 HOLD windowhold_
 
 XBIAS  IB_OUT EN VDDB 0 wh_bench_ibias
 
-XLOAD  HOLD VREG wh_gate_load
+XLOAD  HOLD VREG 0 wh_gate_load
 
 .ends wh_harness

@@ -3,16 +3,19 @@ model hold_core: follower windows at five codes, then a 1 ms hold
 * ------------------------------------------------------------------------------
 * hold_core.sp   hold core as a follower through three windows
 * ------------------------------------------------------------------------------
-* Three copies of the hold core, each with its own drivers, bias source and
-* gate load, take three windows in slots of 32 us from 2 us (EN high for 24 us,
-* SAMPLE from 6 us to 19 us) and then hold for 1 ms. Their taps come from
-* bench sources through the source resistance of the string and tree:
+* Three copies of the hold core, each with its own select core for the switch
+* and enable drivers, bias source and gate load, take three windows in slots
+* of 32 us from 2 us (EN high for 24 us, SAMPLE from 6 us to 19 us) and then
+* hold for 1 ms. Their taps come from bench sources through the source
+* resistance of the string and tree:
 *
 *   copy low    codes 4, 63, 4     (full-scale write up, then down)
 *   copy mid    codes 12, 48, 32
 *   copy high   codes 63, 4, 63    (full-scale write down, then up)
 *
-* The tap steps at the EN edge, as the tree output does when SEL changes.
+* The tap steps at the EN edge, as the tree output does when SEL changes. The
+* select cores' strings sit on VSS, so they draw nothing and their own taps
+* are left open.
 
 .include benches/common/bench_parts.sp
 
@@ -54,31 +57,31 @@ CTAPH     TAPH           VSS     25f
 * ------------------------------------------------------------------------------
 * Three hold cores
 * ------------------------------------------------------------------------------
-XDRVL  EN SAMPLE SEL SEL SEL SEL SEL SEL ENSTRL ENAMPL ENBAMPL
-+      S0L S1L S2L S3L S4L S5L SB0L SB1L SB2L SB3L SB4L SB5L SWL SWBL VDD VSS wh_drivers
+XSELL  VDD VSS VSS EN SAMPLE SEL SEL SEL SEL SEL SEL SELTAPL ENAMPL ENBAMPL SWL SWBL
++      wh_select_core
 XCOREL TAPL AOUTL AOUTL HOLDL ENAMPL ENBAMPL SWL SWBL IBIASL VDD VSS wh_hold_core
 XBIASL IBIASL EN VDDB VSS wh_bench_ibias
-XLOADL HOLDL VREG wh_gate_load
+XLOADL HOLDL VREG VSS wh_gate_load
 CSWL      SWL      VSS  10f
 CSWBL     SWBL     VSS  10f
 CENAMPL   ENAMPL   VSS  15f
 CENBAMPL  ENBAMPL  VSS  15f
 
-XDRVM  EN SAMPLE SEL SEL SEL SEL SEL SEL ENSTRM ENAMPM ENBAMPM
-+      S0M S1M S2M S3M S4M S5M SB0M SB1M SB2M SB3M SB4M SB5M SWM SWBM VDD VSS wh_drivers
+XSELM  VDD VSS VSS EN SAMPLE SEL SEL SEL SEL SEL SEL SELTAPM ENAMPM ENBAMPM SWM SWBM
++      wh_select_core
 XCOREM TAPM AOUTM AOUTM HOLDM ENAMPM ENBAMPM SWM SWBM IBIASM VDD VSS wh_hold_core
 XBIASM IBIASM EN VDDB VSS wh_bench_ibias
-XLOADM HOLDM VREG wh_gate_load
+XLOADM HOLDM VREG VSS wh_gate_load
 CSWM      SWM      VSS  10f
 CSWBM     SWBM     VSS  10f
 CENAMPM   ENAMPM   VSS  15f
 CENBAMPM  ENBAMPM  VSS  15f
 
-XDRVH  EN SAMPLE SEL SEL SEL SEL SEL SEL ENSTRH ENAMPH ENBAMPH
-+      S0H S1H S2H S3H S4H S5H SB0H SB1H SB2H SB3H SB4H SB5H SWH SWBH VDD VSS wh_drivers
+XSELH  VDD VSS VSS EN SAMPLE SEL SEL SEL SEL SEL SEL SELTAPH ENAMPH ENBAMPH SWH SWBH
++      wh_select_core
 XCOREH TAPH AOUTH AOUTH HOLDH ENAMPH ENBAMPH SWH SWBH IBIASH VDD VSS wh_hold_core
 XBIASH IBIASH EN VDDB VSS wh_bench_ibias
-XLOADH HOLDH VREG wh_gate_load
+XLOADH HOLDH VREG VSS wh_gate_load
 CSWH      SWH      VSS  10f
 CSWBH     SWBH     VSS  10f
 CENAMPH   ENAMPH   VSS  15f
@@ -89,6 +92,9 @@ save v(TAPL) v(AOUTL) v(HOLDL) v(TAPM) v(AOUTM) v(HOLDM) v(TAPH) v(AOUTH) v(HOLD
 * The trapezoidal rule rings by a few mV on AOUT and TAP at the 200 ns step
 * and moves the pedestal by tens of uV, so these runs use Gear integration.
 option method=gear
+* ngspice puts gmin across every junction, and on HOLD, held by leakage alone,
+* its default of 1e-12 S would be most of the droop rate that the model takes.
+option gmin=1e-15
 tran 20n 1.1m 0 200n
 set wr_singlescale
 set wr_vecnames

@@ -115,9 +115,10 @@ drive EN, SAMPLE and SEL[5:0] of the analog top.
 3.1 Refresh window
 ~~~~~~~~~~~~~~~~~~
 
-A window is counted in clock cycles from its start. Every window starts with
-the amplifier slewing up from its parked state at VSS, and SAMPLE closes only
-once AOUT has arrived at the tap. The following table gives the timing.
+A window is counted in clock cycles from its start. A window that follows an
+idle period starts with the amplifier slewing up from its parked state at VSS,
+and SAMPLE closes only once AOUT has arrived at the tap. The following table
+gives the timing.
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +144,7 @@ strobe held high is one write. At the clock edge that detects the rise, the
 code is taken into a holding register and SAMPLE is forced low. At the next
 edge SEL is loaded and a new window starts at cycle 0, also inside a running
 window, so SEL never changes while the switch is closed. The host must keep
-to the timing in the following table. A strobe shorter than its minimum can be
-lost.
+to the timing in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,18 @@ lost.
 
 A code write that arrives while SAMPLE is high opens the switch at the
 detecting edge and restarts the window, so HOLD keeps the old value until the
-new window samples.
+new window samples. EN stays high through such a restart, so the new window
+starts with AOUT at the old tap rather than at VSS, and the amplifier must
+move by up to 553 mV (code 63 to code 4) in the six cycles before SAMPLE
+rises. The function bench makes this write at every corner.
+
+Strobes outside the table behave as follows (held-out runs of the review of
+the drawn-core revision, design review section 5). A strobe of 1 to 3 cycles
+is still taken, but the code is sampled up to 3 cycles after the rise, so a host that changes code as code_we falls
+writes its next code instead (40 of 40 strobes of 1.92 cycles took the wrong
+code). Of two writes less than about 7 cycles apart, the later one wins and
+the earlier code is never sampled, because each write restarts the window
+before SAMPLE rises.
 
 3.3 Reset
 ~~~~~~~~~
@@ -463,7 +474,8 @@ The hold core (wh_hold_core: the refresh amplifier, the switch with its
 dummy and series resistor, and the 2 x 4 MIM array) is drawn by
 layout/wh_hold_core.tcl from the kit's device generators and measures
 135.9 um x 110.8 um. Its lvt input pair is a two-row cross-quad with dummies,
-and the fold sinks and the mirror are interdigitated. It passes DRC in
+and the fold sinks and the mirror are each one row in the order A B B A with
+dummies at the ends. It passes DRC in
 KLayout and Magic and matches its schematic in LVS (``signoff run
 signoff/wh_hold_core.toml``), and every bench simulates its C-only
 extraction, which adds 487.7 fF of wiring.

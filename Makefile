@@ -99,7 +99,8 @@ datasheet-figures:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/windowhold_dac/spec doc/figures
 	$(PYTHON) scripts/datasheet_table.py doc/datasheet_characteristics.rst \
 	    signoff/windowhold_dac.toml:build/signoff/windowhold_dac/spec/values.csv \
-	    signoff/wh_hold_core.toml:build/signoff/wh_hold_core/spec/values.csv
+	    signoff/wh_hold_core.toml:build/signoff/wh_hold_core/spec/values.csv \
+	    signoff/wh_select_core.toml:build/signoff/wh_select_core/spec/values.csv
 	$(PYTHON) scripts/plot_function.py build/signoff/windowhold_dac/spec/function/tt/function_waves.txt \
 	    doc/figures/function_tt.png
 

@@ -60,6 +60,12 @@ echo "error_lsb = $&error_lsb"
 echo "final_drift_lsb = $&final_drift_lsb"
 let enable_us = enable * 1e6
 echo "enable_us = $&enable_us"
+
+* HOLD before the first window, while nothing drives it
+meas tran first_enable when v(EN)=$&threshold rise=1
+meas tran undriven     max  v(HOLD) from=0 to=$&first_enable
+let undriven_hold_mv = abs(undriven) * 1000
+echo "undriven_hold_mv = $&undriven_hold_mv"
 .endc
 
 .end

@@ -4,9 +4,11 @@
 # ------------------------------------------------------------------------------
 # Usage: scripts/crossings.sh [CORES]
 #
-# Each crossing runs the string and tree bench, the hold core's stability,
-# droop and headroom benches and the whole-circuit function bench once. The
-# headroom bench reads Vdsat from device names, so it runs on the schematic.
+# Each crossing runs the select core's taps bench, the hold core's stability,
+# droop and headroom benches and the whole-circuit function bench once on the
+# extracted cores. The string and tree bench and the headroom bench read
+# device parameters by instance name, so they run on the schematic. The
+# supply-step bench sets its own supplies, so it has no supply crossing.
 # Every run keeps its own folder under build/crossings, and a run that fails
 # makes the script fail after the others have finished. Every figure printed
 # is then written to doc/crossings_figures.csv.
@@ -32,13 +34,13 @@ status=0
 for line in "${crossings[@]}"; do
     read -r name file corner settings <<<"$line"
 
-    signoff sim "$file" string_tree stability droop function --corner "$corner" $settings \
+    signoff sim "$file" taps stability droop function --corner "$corner" $settings \
         -j "$cores" --out "$out/$name" >"$out/$name.log" 2>&1 || { echo "$name: benches failed" >&2; status=1; }
-    signoff sim "$file" headroom --schematic --corner "$corner" $settings \
-        --out "$out/${name}_headroom" >"$out/${name}_headroom.log" 2>&1 || { echo "$name: headroom failed" >&2; status=1; }
+    signoff sim "$file" string_tree headroom --schematic --corner "$corner" $settings \
+        -j "$cores" --out "$out/${name}_schematic" >"$out/${name}_schematic.log" 2>&1 || { echo "$name: schematic benches failed" >&2; status=1; }
 
     echo "== $name"
-    grep -h -v '^Not a sign-off' "$out/$name.log" "$out/${name}_headroom.log"
+    grep -h -v '^Not a sign-off' "$out/$name.log" "$out/${name}_schematic.log"
 done
 
 python3 scripts/crossings_record.py "$out" doc/crossings_figures.csv || status=1

@@ -7,7 +7,8 @@
 Usage: crossings_record.py RUN_FOLDER OUTPUT_CSV
 
 RUN_FOLDER is build/crossings. Each crossing has a folder of its own for the
-shared benches and one for the headroom bench (NAME_headroom), and each bench
+benches on the extracted cores and one for those on the schematic
+(NAME_schematic), and each bench
 run logs its figures as 'name = value' in run.log, and in post.log where a
 script measures the waveforms.
 """
@@ -21,7 +22,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import MeasurementError, finite  # noqa: E402
 
 CROSSINGS = ["ss_85c_1v6", "ff_85c_1v6", "ff_m40c_1v95", "tt_passives_high", "tt_passives_low"]
-BENCHES   = {"": ["string_tree", "stability", "droop", "function"], "_headroom": ["headroom"]}
+BENCHES   = {"": ["taps", "stability", "droop", "function"], "_schematic": ["string_tree", "headroom"]}
 FIGURE    = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 

@@ -20,16 +20,18 @@ from waves import MeasurementError  # noqa: E402
 
 # Source of each bench's figures
 SOURCES = {
-    "linearity": "extracted core",
-    "settle":    "extracted core",
-    "current":   "extracted core",
-    "function":  "extracted core",
-    "startup":   "extracted core",
-    "droop":     "extracted hold core",
-    "stability": "extracted hold core",
-    "model":     "model against extracted core",
-    "logic":     "RTL",
-    "flow":      "routed netlist",
+    "linearity":   "extracted cores",
+    "settle":      "extracted cores",
+    "current":     "extracted cores",
+    "function":    "extracted cores",
+    "startup":     "extracted cores",
+    "supply_step": "extracted cores",
+    "droop":       "extracted hold core",
+    "stability":   "extracted hold core",
+    "taps":        "extracted select core",
+    "model":       "model against extracted cores",
+    "logic":       "RTL",
+    "flow":        "routed netlist",
 }
 
 # Figures of a bench whose source differs from the bench's own

@@ -12,11 +12,13 @@ The sign-off corners pair slow transistors with cold, low supply and high
 passives, and fast transistors with hot, high supply and low passives. The
 crossings below take the other combinations that the specification's ranges
 allow. ``make crossings`` runs each block's shortest benches once at each of
-them, outside CI: the string with its tree and drivers (string_tree), the hold
-core (stability, droop and headroom) and the whole circuit with its sequencer
-(function). The hold core is its C-only extraction in every bench but
-headroom, which reads Vdsat by device name and therefore runs on the
-schematic.
+them, outside CI: the select core alone (taps), the hold core (stability,
+droop and headroom), the string and tree through the select core
+(string_tree) and the whole circuit with its sequencer (function). Both cores
+are their C-only extractions in every bench but headroom and string_tree,
+which read device parameters by instance name and therefore run on the
+schematic. The supply_step bench sets its own supplies over the full range,
+so it has no supply crossing and is not run here.
 
 The following table gives each crossing and how it is reached.
 
@@ -66,9 +68,12 @@ The following table gives each crossing and how it is reached.
 Every block worked at every crossing, and every row of the specification and
 of the project that these benches carry was met. No block had to be mended
 and no case was added to the pending list. The following table gives the
-main figures of one run of ``make crossings`` on this revision. Every figure
-that the run printed, met or not, is in crossings_figures.csv beside this
-page, which scripts/crossings_record.py writes from the same runs.
+main figures of one run of ``make crossings`` on this revision. The taps
+bench of that run printed its tap voltages without its measurement script,
+so it was run again alone at each crossing with the script, and those runs
+give its figures. Every figure that the runs printed, met or not, is in
+crossings_figures.csv beside this page, which scripts/crossings_record.py
+writes from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -82,18 +87,18 @@ page, which scripts/crossings_record.py writes from the same runs.
      - tt_passives_low
    * - function.held_error_mv
      - at most 20
-     - 3.05
-     - 2.71
-     - 1.54
-     - 2.42
-     - 2.16
+     - 3.03
+     - 2.69
+     - 1.52
+     - 2.40
+     - 2.14
    * - function.write_overshoot_mv
      - at most 9.375
-     - 0.14
-     - 0.15
-     - 0.24
+     - 0.40
      - 0.16
-     - 0.19
+     - 0.26
+     - 0.31
+     - 0.21
    * - function.aout_error_mv
      - at most 4.6875
      - 0.048
@@ -104,8 +109,8 @@ page, which scripts/crossings_record.py writes from the same runs.
    * - function.refresh_glitch_mv
      - at most 4.6875
      - 0.45
-     - 0.59
-     - 0.41
+     - 0.60
+     - 0.42
      - 0.29
      - 0.35
    * - function.sample_lead_us
@@ -124,32 +129,53 @@ page, which scripts/crossings_record.py writes from the same runs.
      - 1024.0
    * - stability.phase_margin_deg
      - at least 55
-     - 90.6
-     - 87.5
-     - 89.2
-     - 91.9
-     - 87.9
+     - 90.8
+     - 87.7
+     - 89.5
+     - 92.2
+     - 88.1
    * - stability.phase_margin_open_deg
      - at least 55
-     - 91.4
-     - 88.5
-     - 90.0
-     - 92.6
+     - 91.6
      - 88.8
+     - 90.3
+     - 92.9
+     - 89.1
    * - droop.droop_lsb
      - at most 0.5
-     - 0.042
-     - 0.064
-     - 0.021
-     - 0.017
-     - 0.022
+     - 0.0252
+     - 0.0436
+     - 0.0000
+     - 0.0004
+     - 0.0004
    * - droop.droop_4ms_lsb
      - at most 0.5 (stretch)
-     - 0.164
-     - 0.252
-     - 0.083
-     - 0.067
-     - 0.085
+     - 0.1010
+     - 0.1746
+     - 0.0001
+     - 0.0014
+     - 0.0018
+   * - droop.droop_8ms_lsb
+     - none
+     - 0.2020
+     - 0.3492
+     - 0.0002
+     - 0.0028
+     - 0.0036
+   * - taps.dnl_lsb
+     - none (no mismatch)
+     - 0.00016
+     - 0.00012
+     - 0.00008
+     - 0.00011
+     - 0.00007
+   * - taps.inl_lsb
+     - none (no mismatch)
+     - 0.00114
+     - 0.00094
+     - 0.00027
+     - 0.00023
+     - 0.00025
    * - headroom.sink_margin_c4_v
      - above 0
      - 0.080
@@ -188,10 +214,10 @@ page, which scripts/crossings_record.py writes from the same runs.
    * - string_tree.switch_to_park_ns
      - above 0
      - 2.10
-     - 1.65
-     - 1.29
-     - 1.59
-     - 1.59
+     - 1.63
+     - 1.27
+     - 1.58
+     - 1.58
 
 The limits of the headroom and string_tree figures are design margins, not
 rows. The smallest margin of the fold sinks over Vdsat is 57 mV, at the ff,

@@ -11,12 +11,15 @@ Design review
 The plan was read against the specification by reviewers who had no part in
 it, and each finding below was shown with a failing case. The plan was then
 fixed, and no limit was eased. The first table gives each finding on the plan,
-its severity, the fix, and the run that covers it. Unless a cell says
-otherwise, its figures are from the whole ``make check`` run (``signoff run``
-on both configurations) of this revision, with the hold core simulated as its
-C-only extraction and the string, tree and drivers as schematics. The
-headroom figures are from ``make headroom``, which runs the hold core's
-schematic because it reads Vdsat by device name.
+its severity, the fix, and the run that covers it. The results of sections 1
+to 3 are those of the whole ``make check`` run (``signoff run`` on every
+configuration) of the revision that last changed each row, with the hold core
+simulated as its C-only extraction and the string, tree and drivers as
+schematics. Sections 4 and 5 take their results from the ``make check`` run
+of this revision, in which both cores are extracted, and the README carries
+the current figure of every row. The headroom figures are from ``make
+headroom``, which runs the hold core's schematic because it reads Vdsat by
+device name.
 
 .. list-table::
    :header-rows: 1
@@ -315,11 +318,191 @@ its flow.
        fast_hot (schematic drivers). The reset at code 63 moved HOLD by
        -0.096 mV at fast_hot. logic.failures: 0.
 
-4. Runs behind the tables
+4. Review of the drawn-core revision
+------------------------------------
+
+The revision with the drawn hold core, the model, the sequencer's bench and
+flow, and the datasheet was rerun on a clean clone and read, with held-out
+cases beside the rows. The table gives its findings. D4 and D5 belong to the
+assembly of the whole macro and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 22 18 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - D1
+     - Serious
+     - ngspice puts gmin (1e-12 S) across every junction, three of them on
+       HOLD, so 98% of the droop at tt and a third of it at fast_hot was the
+       simulator's conductance. The model's droop rate and the datasheet's
+       16 ms curve inherited it, and the deck's comment gave figures that no
+       run reproduced.
+     - The droop deck and the model's hold-core block run set gmin to
+       1e-15 S. The droop deck prints the droop at 1.024, 2.048, 4.096 and
+       8.192 ms at codes 4, 32 and 63, and its comment and the datasheet
+       (section 7.1) are corrected.
+     - droop at fast_hot (sign-off) and at tt (``signoff sim``); the model
+       bench.
+     - droop_lsb 0.044 LSB at fast_hot (0.064 LSB with the default gmin),
+       droop_8ms_lsb 0.349 LSB, 0.0004 LSB over 1.024 ms at tt. The model's
+       droop over 16 ms at tt is 0.0064 LSB (0.30 LSB before).
+   * - D2
+     - Serious
+     - The bench's gate load was a PMOS with drain, source and well on the
+       supply, so its whole gate capacitance (0.12 to 0.14 pF) coupled the
+       supply onto HOLD. A step from 1.95 V to 1.6 V moved HOLD by 0.56 LSB
+       at fast_hot, and no row saw it.
+     - wh_gate_load is the regulator's input stage as it sits in an error
+       amplifier, a pfet_01v8_lvt with source and well on a 500 nA tail and
+       its drain on an NMOS diode, on VREG in every bench. The supply_step
+       bench steps VDD and VREG from 1.95 V to 1.6 V and back during a hold,
+       and the project row supply_step bounds the move to 0.5 LSB.
+     - supply_step at every corner; stability for the load's capacitance.
+     - supply_step_mv: 0.136 mV at tt, 0.126 mV at slow_cold, 0.154 mV at
+       fast_hot (at most 4.6875). The load presents 0.4 to 9.9 fF on HOLD. The old
+       load in the same bench moved HOLD by 6.03 mV at fast_hot (schematic
+       run). The failure note on the gate load records two first cuts.
+   * - D3
+     - Minor
+     - The stability deck broke the loop at FB through 1 GH and drove FB
+       through 1 F, so AOUT lost the gate capacitance of the FB half of the
+       pair.
+     - The loop stays closed through a 0 V source and a current source at
+       FB, and two AC runs are combined by Tian's method, so AOUT keeps
+       every load.
+     - stability at every corner.
+     - phase_margin_deg 87.7 deg and phase_margin_open_deg 88.8 deg at
+       fast_hot (87.5 and 88.5 deg with the broken loop).
+   * - D4
+     - Minor
+     - HOLD's metal4 link crosses SWB's metal2 at the SWB port (0.42 fF,
+       75 uV a swing), and the top plates have no metal5 over them.
+     - A metal5 VSS shield over the hold capacitor and SWB brought in away
+       from HOLD, at the assembly of the macro.
+     - The hold core's extraction.
+     - Not built yet.
+   * - D5
+     - Minor
+     - 30% of the hold core lies outside every subcell, and its script holds
+       a second set of helpers under another coordinate convention.
+     - One set of helpers, table-driven routes and the switch turned into
+       the empty block, at the assembly of the macro.
+     - DRC, LVS and droop of the hold core.
+     - Not built yet. The general drawing procedures now sit in
+       layout/wh_draw.tcl, which both core scripts source, and the hold core
+       builds the same GDS.
+   * - D6
+     - Minor
+     - Magic counts metal4 over metal3 inside a MIM as wiring, so the
+       Miller capacitor gains 4.4% and HOLD about 1%.
+     - The datasheet (section 7.1) states that the extracted droop is about
+       1% optimistic.
+     - None needed.
+     - Stated.
+   * - D7
+     - Minor
+     - Four statements of the datasheet were wrong: the sink and mirror
+       rows, the start of a restarted window, what a strobe of 1 to 3 cycles
+       does, and which of two close writes wins.
+     - The datasheet (sections 3.1, 3.2 and 11) says what the runs showed.
+     - The held-out runs of this review for the last two.
+     - Corrected.
+   * - D8
+     - Minor
+     - No bench wrote a lower code inside a running window, where AOUT
+       starts at the old tap and must come down by up to 553 mV in the six
+       cycles before SAMPLE.
+     - The function run writes code 63 and then code 4 while code 63
+       samples, at every corner.
+     - function at every corner: aout_error_mv and the held error.
+     - |AOUT - tap| when that window samples: 0.03 mV at tt, 0.21 mV at
+       slow_cold and 0.28 mV at fast_hot, the worst of the run at both
+       extremes (at most 4.69 mV).
+
+5. Review of the plan beyond the specification
+----------------------------------------------
+
+One reviewer who had no part in the plan read the specification and the whole
+plan with its sections on the select core, droop and supply, the modes, the
+sequencer's current and the second channel, and worked cases through them by
+hand. The table gives the findings. P1, P2, P3, P5 and P6 belong to later
+steps (the modes with the leaner sequencer, and the second channel) and are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 22 18 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - P1
+     - Serious
+     - An edge catcher that stops the synchroniser once a write is taken
+       never sees the strobe fall, so of strobes 4 cycles high and 2 low
+       every second write is lost.
+     - The synchroniser samples the level of code_we and stays clocked until
+       its stages and the previous value read 0 and the catcher is cleared.
+     - The sequencer bench at the minimum widths and with writes from an
+       unrelated host clock.
+     - Not built yet.
+   * - P2
+     - Serious
+     - A catcher cleared by reset loses a strobe still high at release, and
+       one left alone writes a strobe that ended during reset.
+     - Reset clears the catcher, and the synchroniser is clocked through
+       reset and three edges after release.
+     - The two reset cases of the sequencer bench.
+     - Not built yet.
+   * - P3
+     - Serious
+     - Of the sequencer's 655.9 nW, 404.6 nW lies outside the five
+       free-running flops, so the first two clocking changes leave about
+       0.27 uA.
+     - A target of 0.25 uA and a third change, the free clock reaching its
+       sinks with at most one buffer.
+     - The flow bench's current and its split.
+     - Not built yet. sequencer_current stays pending at 0.364 uA.
+   * - P4
+     - Serious
+     - Once the select core is drawn, the model's block runs simulate its
+       extraction, so a fault that narrows a string unit in the schematic
+       alone no longer moves model_dnl.
+     - The fault narrows unit 40 in layout/wh_select_core.tcl and
+       spice/wh_string.sp together and rebuilds the layout.
+     - The fault run of the whole IP's configuration.
+     - Caught by model_dnl at 1.04 LSB (at most 0.5).
+   * - P5
+     - Serious
+     - Refreshing both channels in one window lengthens it to about 43
+       cycles and draws about 0.47 uA against the analog budget of 0.35 uA.
+     - Periodic windows alternate between the channels.
+     - The current bench of the two-channel step.
+     - Not built yet.
+   * - P6
+     - Minor
+     - A synchronous load reaches only the first stage of a ripple divider,
+       so a restarted window would start at cycle 4 or 6.
+     - load clears the ripple stages asynchronously, timed by recovery and
+       removal checks.
+     - The sequencer bench's restarts at every prescaler state.
+     - Not built yet.
+
+6. Runs behind the tables
 -------------------------
 
 The headroom figures were printed by ``make headroom`` on the hold core's
-schematic. Those of the tail and the pair are plain source-drain voltages,
+schematic, and a rerun on this revision, with the regulator's input stage as
+the gate load, printed the same figures. Those of the tail and the pair are plain source-drain voltages,
 and those of the sinks and cascodes are drain-source voltages less Vdsat.
 
 The following table gives the margins that ``make headroom`` printed.
@@ -354,7 +537,7 @@ The following table gives the margins that ``make headroom`` printed.
 
 The error terms of the hold core were taken over 30 mismatch seeds at
 slow_cold by ``make offset`` (the offset bench, one window at codes 4, 32 and
-63 from an empty hold capacitor, on the extracted core) and compared with the
+63 from an empty hold capacitor, on the extracted hold core) and compared with the
 budget of R4. The offset is AOUT less the tap just before SAMPLE falls, the
 settling residual is HOLD less AOUT there, and the injection is the step of
 HOLD once the switch has opened and the amplifier is parked. Each term is
@@ -371,25 +554,24 @@ in mV.
      - Judged as
      - Budget
    * - Amplifier offset
-     - 0.273
-     - 2.780
+     - -0.173
+     - 2.749
      - 6.751
-     - 8.614 (mean and three sigma)
+     - 8.419 (mean and three sigma)
      - 10
    * - Charge injection
-     - -0.097
+     - -0.098
      - 0.074
-     - -0.180
-     - 0.180 (worst)
+     - -0.182
+     - 0.182 (worst)
      - 1
    * - Settling residual
-     - -0.012
-     - 0.012
-     - -0.032
-     - 0.032 (worst)
+     - -0.011
+     - 0.011
+     - -0.029
+     - 0.029 (worst)
      - 1
 
-Every term is within its budget. The offset uses 86% of its share, which
-leaves the absolute error (6.28 mV worst of the 10 linearity seeds) well inside
+Every term is within its budget. The offset uses 84% of its share, which
+leaves the absolute error (6.40 mV worst of the 10 linearity seeds) well inside
 20 mV because the string, footer and injection terms are far below theirs.
-The same run on the schematic gave 8.896 mV, 0.229 mV and 0.024 mV.

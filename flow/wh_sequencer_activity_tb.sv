@@ -14,6 +14,8 @@ module wh_sequencer_activity_tb;
   logic       clk     = 1'b0;
   logic       rst_n   = 1'b0;
   logic [5:0] code    = CODE;
+  logic [1:0] period  = 2'd0;
+  logic       short   = 1'b0;
   logic       code_we = 1'b0;
   logic       en;
   logic       sample;
@@ -33,7 +35,8 @@ module wh_sequencer_activity_tb;
   initial begin
     if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "no +vcd=FILE given");
 
-    // Reset and one code write
+    // Reset and one code write in the default mode, period 1024 and full
+    // windows
     repeat (4) @(negedge clk);
     rst_n = 1'b1;
     repeat (8) @(negedge clk);

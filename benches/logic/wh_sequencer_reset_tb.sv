@@ -22,6 +22,8 @@ module wh_sequencer_reset_tb;
   logic       clk;
   logic       rst_n;
   logic [5:0] code;
+  logic [1:0] period;
+  logic       short;
   logic       code_we;
   logic       en;
   logic       sample;
@@ -33,6 +35,8 @@ module wh_sequencer_reset_tb;
     .clk     (clk),
     .rst_n   (rst_n),
     .code    (code),
+    .period  (period),
+    .short   (short),
     .code_we (code_we),
     .en      (en),
     .sample  (sample),

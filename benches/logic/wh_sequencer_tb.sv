@@ -37,6 +37,8 @@ module wh_sequencer_tb;
   logic       clk     = 1'b0;
   logic       rst_n   = 1'b1;
   logic [5:0] code    = 6'd0;
+  logic [1:0] period  = 2'd0;
+  logic       short   = 1'b0;
   logic       code_we = 1'b0;
   logic       en;
   logic       sample;
@@ -54,6 +56,8 @@ module wh_sequencer_tb;
     .clk     (clk),
     .rst_n   (rst_n),
     .code    (code),
+    .period  (period),
+    .short   (short),
     .code_we (code_we),
     .en      (en),
     .sample  (sample),

@@ -30,11 +30,15 @@ export CORE_AREA          = 5.52 5.44 64.4 64.6
 export PLACE_DENSITY      = 0.50
 
 # Clock tree and ports
-# At 1 MHz the clock nets draw much of the current, so the tree is built of
-# clkbuf_1 only, in one cluster, without the delay buffers that balance it
-# against the clock gates' insertion delay and without dummy loads. The hold
-# repair after the tree takes up the skew that this leaves.
-export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+# At 1 MHz the clock nets draw much of the current. clk reaches only the
+# first counter stage and the main gate, and the builder would put a root and
+# two branch buffers on it, so trees are built on the gated nets alone
+# (-clk_nets). They are of clkbuf_1 only, in one cluster, without the delay
+# buffers that balance them against the gates' insertion delay and without
+# dummy loads. The hold repair after the tree takes up the skew that this
+# leaves.
+export CTS_ARGS           = -clk_nets {sync_clk code_clk} \
+                            -sink_clustering_enable -repair_clock_nets \
                             -sink_clustering_size 30 -sink_clustering_max_diameter 150 \
                             -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 \
                             -no_insertion_delay -dont_use_dummy_load

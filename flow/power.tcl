@@ -9,6 +9,11 @@ read_db      $results/6_final.odb
 read_liberty $::env(TT_LIB)
 set ::clock_tree_built 1
 read_sdc     $::env(SEQUENCER_SDC)
+
+# code_we is a clock only to time the catcher. The power engine would toggle
+# it at that clock's nominal rate, so it takes its activity from the dump.
+delete_clock [get_clocks write_strobe]
+
 read_spef    $results/6_final.spef
 read_vcd -scope $::env(VCD_SCOPE) $::env(VCD_FILE)
 
@@ -55,7 +60,22 @@ while {[llength $queue]} {
   }
 }
 
-set groups {free_flops free_tree clock_gates gated_tree gated_flops logic}
+# Divider
+# Each ripple clock starts at an inverter and clocks the next counter stage,
+# so both belong to the divider.
+foreach clock [all_clocks] {
+  if {![get_property $clock is_generated]} continue
+  foreach source [get_property $clock sources] {
+    set member([get_full_name [get_cells -of_objects $source]]) divider
+    foreach pin [get_pins -quiet -of_objects [get_nets -of_objects $source] -filter "direction == input"] {
+      if {[info exists register([get_full_name $pin])]} {
+        set member([get_full_name [get_cells -of_objects $pin]]) divider
+      }
+    }
+  }
+}
+
+set groups {free_flops free_tree clock_gates divider gated_tree gated_flops logic}
 foreach group $groups { set dynamic($group) 0.0; set count($group) 0 }
 set leakage 0.0
 

@@ -91,9 +91,10 @@ done
 # ------------------------------------------------------------------------------
 # Activity and power
 # ------------------------------------------------------------------------------
-# Activity: a gate-level run of 6_final.v with the kit's functional models,
-# host inputs static after one code write, dumped over two whole refresh
-# periods (2048 cycles at 1 MHz) and read into OpenSTA with read_vcd.
+# Activity: a gate-level run of 6_final.v with the kit's functional models in
+# the default mode (period 1024, full windows), host inputs static after one
+# code write, dumped over two whole refresh periods (2048 cycles at 1 MHz) and
+# read into OpenSTA with read_vcd.
 
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wh_sequencer_activity_tb \
   -o "$out/activity/tb.vvp" "$models/primitives.v" "$models/sky130_fd_sc_hd.v" \
@@ -107,7 +108,7 @@ TT_LIB=$libs/sky130_fd_sc_hd__tt_025C_1v80.lib VCD_FILE=$out/activity/activity.v
   VCD_SCOPE=wh_sequencer_activity_tb/dut openroad_run "$root/flow/power.tcl" "$out/power.log"
 sed -n '/^group/,/^leakage/p' "$out/power.log"
 current=$(figure current_ua "$out/power.log")
-echo "power: tt, 1.8 V, 1 MHz, routed netlist and SPEF, VCD activity of $windows refresh periods with static host inputs"
+echo "power: tt, 1.8 V, 1 MHz, routed netlist and SPEF, VCD activity of $windows refresh periods in the default mode (period 1024, full windows) with static host inputs"
 
 # ------------------------------------------------------------------------------
 # Figures

@@ -54,10 +54,15 @@ XCODE3   CODE3  VSS  bench_driver  first_level=1  second_level=0
 XCODE4   CODE4  VSS  bench_driver  first_level=1  second_level=1
 XCODE5   CODE5  VSS  bench_driver  first_level=1  second_level=0
 
+* default mode: period 1024, full windows
+XPERIOD0 PERIOD0  VSS  bench_driver  first_level=0  second_level=0
+XPERIOD1 PERIOD1  VSS  bench_driver  first_level=0  second_level=0
+XSHORT   SHORT    VSS  bench_driver  first_level=0  second_level=0
+
 * ------------------------------------------------------------------------------
 * Sequencer and loads
 * ------------------------------------------------------------------------------
-XSEQ  CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE_WE
+XSEQ  CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PERIOD0 PERIOD1 SHORT CODE_WE
 +     EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 VSS  wh_sequencer_io
 
 CEN      EN      VSS  20f

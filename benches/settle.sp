@@ -33,13 +33,18 @@ VCODE2 CODE2 0 pwl(0 0 29.5u 0 29.505u {vdd})
 VCODE3 CODE3 0 pwl(0 0 69.5u 0 69.505u {vdd})
 VCODE4 CODE4 0 pwl(0 0 69.5u 0 69.505u {vdd})
 VCODE5 CODE5 0 pwl(0 0 69.5u 0 69.505u {vdd})
+* default mode: period 1024, full windows
+VPER0  PERIOD0 0 0
+VPER1  PERIOD1 0 0
+VSHORT SHORT   0 0
 VWE    WE    0 pwl(0 0 29.5u 0 29.505u {vdd} 33.5u {vdd} 33.505u 0
 +                  69.5u 0 69.505u {vdd} 73.5u {vdd} 73.505u 0)
 
 * ------------------------------------------------------------------------------
 * Circuit and final value
 * ------------------------------------------------------------------------------
-XH VDD VDDB VREG VREF_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 WE
+XH VDD VDDB VREG VREF_SOURCE RST_SOURCE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++  PERIOD0 PERIOD1 SHORT WE
 +  IBIAS_SOURCE IBIAS HOLD EN SAMPLE wh_harness
 VIB IBIAS_SOURCE IBIAS 0
 

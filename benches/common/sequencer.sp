@@ -10,10 +10,12 @@
 * d_cosim ties its first pin to the most significant bit of each vector of
 * wh_sequencer_cosim, so the pins are listed from the top bit down:
 *
-*   inputs[8:0]   clk rst_n code[5] code[4] code[3] code[2] code[1] code[0] code_we
+*   inputs[11:0]  clk rst_n code[5] code[4] code[3] code[2] code[1] code[0]
+*                 period[1] period[0] short code_we
 *   outputs[7:0]  en sample sel[5] sel[4] sel[3] sel[2] sel[1] sel[0]
 
-.subckt wh_sequencer_io CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE_WE
+.subckt wh_sequencer_io CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++                       PERIOD0 PERIOD1 SHORT CODE_WE
 +                       EN SAMPLE SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 VSS
 
 * ------------------------------------------------------------------------------
@@ -21,8 +23,9 @@
 * ------------------------------------------------------------------------------
 AIN  [%vd(CLK VSS) %vd(RST_N VSS)
 +     %vd(CODE5 VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)
-+     %vd(CODE_WE VSS)]
-+    [clk_bit rst_n_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit code_we_bit]
++     %vd(PERIOD1 VSS) %vd(PERIOD0 VSS) %vd(SHORT VSS) %vd(CODE_WE VSS)]
++    [clk_bit rst_n_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit
++     period1_bit period0_bit short_bit code_we_bit]
 +    wh_sequencer_in
 
 .model wh_sequencer_in  adc_bridge  in_low  = {vdd / 2}
@@ -31,7 +34,8 @@ AIN  [%vd(CLK VSS) %vd(RST_N VSS)
 * ------------------------------------------------------------------------------
 * Sequencer
 * ------------------------------------------------------------------------------
-ASEQ [clk_bit rst_n_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit code_we_bit]
+ASEQ [clk_bit rst_n_bit code5_bit code4_bit code3_bit code2_bit code1_bit code0_bit
++     period1_bit period0_bit short_bit code_we_bit]
 +    [en_bit sample_bit sel5_bit sel4_bit sel3_bit sel2_bit sel1_bit sel0_bit]
 +    wh_sequencer_model
 

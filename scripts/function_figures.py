@@ -27,6 +27,7 @@ RESET_CODE   = 0
 PERIOD_US    = 1024.0
 SETTLE_S     = 1e-6
 BEFORE_S     = 0.1e-6
+LATENCY_S    = 4e-6
 COLUMNS      = ["hold", "aout", "tap", "en", "sample", "rst_n", "code_we"] + [f"code{bit}" for bit in range(6)]
 
 
@@ -95,9 +96,12 @@ def figures(table, vdd, vref):
 
     # Writes and resets as events, each with the window that takes its code:
     # (start, code, is_write, SAMPLE rise, SAMPLE fall)
+    # A write's own window opens at most 4 cycles after its strobe rises and
+    # samples 6 cycles later, so a SAMPLE rise sooner than 4 us after the rise
+    # belongs to the window that the write interrupts.
     events = []
     for rise, code in written:
-        sample_on = next_after(sample_rises, rise, "SAMPLE rise")
+        sample_on = next_after(sample_rises, rise + LATENCY_S, "SAMPLE rise")
         events.append((rise, code, True, sample_on, next_after(sample_falls, sample_on, "SAMPLE fall")))
     for assertion, release in reset:
         sample_on = next_after(sample_rises, release, "SAMPLE rise")

@@ -117,6 +117,31 @@ module wh_sequencer_reset_tb;
     taken = -1;
   endtask
 
+  // Registers behind the outputs, the mode among them, must be known once
+  // reset has been asserted. The check reduces them with XOR, because
+  // Icarus's $isunknown reports a known concatenation as unknown.
+  task automatic check_registers(input string when);
+    if ((^{dut.code_held, dut.period_held, dut.short_held, dut.period_mode, dut.short_mode,
+           dut.short_window, dut.count, dut.restart, dut.load, dut.caught, dut.clear_request,
+           dut.clear_hold, dut.write_sync, dut.write_last, dut.reset_sync}) === 1'bx)
+      fail($sformatf("%s: a register is unknown (code %b, mode %b%b, active mode %b%b, short window %b, count %b, restart %b, load %b, catcher %b, clear %b%b, stages %b, previous %b, reset %b)",
+                     when, dut.code_held, dut.period_held, dut.short_held, dut.period_mode, dut.short_mode,
+                     dut.short_window, dut.count, dut.restart, dut.load, dut.caught, dut.clear_request,
+                     dut.clear_hold, dut.write_sync, dut.write_last, dut.reset_sync));
+  endtask
+
+  // Rising edges for which EN stays high
+  task automatic measure_en(output int length);
+    length = 0;
+    while (length < 100) begin
+      @(posedge clk);
+      #0.001;
+      if (en !== 1'b1)
+        return;
+      length++;
+    end
+  endtask
+
   task automatic check_reset_values(input string when);
     #0.001;
     if (en !== 1'b0 || sample !== 1'b0 || sel !== RESET_CODE)
@@ -139,6 +164,7 @@ module wh_sequencer_reset_tb;
     rst_n    = 1'b0;
     watching = 1'b1;
     check_reset_values("reset from x, no clock");
+    check_registers("reset from x, no clock");
     #(3.0 * CLOCK_NS);
 
     // Clock running in reset, then release with code_we low
@@ -152,11 +178,15 @@ module wh_sequencer_reset_tb;
       fail($sformatf("EN rose on rising edge %0d after release, expected the third", taken));
     if (sel !== RESET_CODE)
       fail($sformatf("SEL %b in the window after release, expected %b", sel, RESET_CODE));
+    check_registers("first window after release");
     wait_edges(PERIOD + 40);
 
-    // A write, then reset with the clock running while EN and SAMPLE are high
+    // A write of the longest period with short windows, then reset with the
+    // clock running while EN and SAMPLE are high
     #(0.25 * CLOCK_NS);
     code    = ~RESET_CODE;
+    period  = 2'd3;
+    short   = 1'b1;
     code_we = 1'b1;
     wait_edges(5);
     #(0.25 * CLOCK_NS);
@@ -197,6 +227,46 @@ module wh_sequencer_reset_tb;
     if (taken != 3)
       fail($sformatf("EN rose on rising edge %0d after the third release, expected the third", taken));
     wait_edges(PERIOD + 40);
+
+    // Short windows of 1024 cycles, then reset with the clock running while
+    // EN and SAMPLE are high in a short periodic window. The window at release
+    // is full, and the next comes 1024 cycles later.
+    #(0.25 * CLOCK_NS);
+    code    = ~RESET_CODE;
+    period  = 2'd0;
+    short   = 1'b1;
+    code_we = 1'b1;
+    wait_edges(5);
+    #(0.25 * CLOCK_NS);
+    code_we = 1'b0;
+    period  = 2'bxx;
+    short   = 1'bx;
+    wait_edges(30);
+    wait_en_rise(PERIOD + 10, taken);
+    wait_edges(4);
+    #(0.25 * CLOCK_NS);
+    if (en !== 1'b1 || sample !== 1'b1 || dut.short_window !== 1'b1)
+      fail($sformatf("EN %b, SAMPLE %b and short window %b at cycle 5 of the periodic window, expected all high",
+                     en, sample, dut.short_window));
+    rst_n = 1'b0;
+    check_reset_values("reset in a short window");
+    check_registers("reset in a short window");
+    if (dut.period_mode !== 2'd0 || dut.short_mode !== 1'b0)
+      fail($sformatf("mode %b%b in reset, expected 000", dut.period_mode, dut.short_mode));
+    wait_edges(5);
+    #(0.25 * CLOCK_NS);
+    rst_n = 1'b1;
+    wait_en_rise(6, taken);
+    if (taken != 3)
+      fail($sformatf("EN rose on rising edge %0d after the fourth release, expected the third", taken));
+    measure_en(taken);
+    if (taken != 23)
+      fail($sformatf("EN high for %0d more edges in the window after the fourth release, expected 23", taken));
+    wait_en_rise(PERIOD + 10, taken);
+    if (taken != PERIOD - 24)
+      fail($sformatf("next window %0d edges after the end of the first, expected %0d", taken, PERIOD - 24));
+    check_registers("after the fourth release");
+    wait_edges(40);
 
     watching = 1'b0;
     if (in_reset == 0 || moments < 2 * PERIOD)

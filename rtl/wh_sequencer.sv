@@ -231,6 +231,9 @@ module wh_sequencer #(
   // The counter runs through 8 x PERIOD cycles, a multiple of every period,
   // so the place in the period is the count with the unused upper bits left
   // out. Each flop below takes the state of the cycle after the coming edge.
+  logic [5:0]            code_held;
+  logic [1:0]            period_held;
+  logic                  short_held;
   logic [1:0]            period_mode;
   logic                  short_mode;
   logic                  short_window;
@@ -289,10 +292,6 @@ module wh_sequencer #(
   // ------------------------------------------------------------------------------
   // Code and mode registers
   // ------------------------------------------------------------------------------
-  logic [5:0] code_held;
-  logic [1:0] period_held;
-  logic       short_held;
-
   assign code_enable = !reset_n || write_rise || restart;
 
   always_ff @(posedge code_clk or negedge reset_n) begin

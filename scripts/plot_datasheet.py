@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # plot_datasheet.py   datasheet curves from a sign-off run
 # ------------------------------------------------------------------------------
-"""Draw the datasheet's transfer, droop and current curves.
+"""Draw the datasheet's transfer, droop, current and wake-up curves.
 
 Usage: plot_datasheet.py SPEC_DIR FIGURE_DIR
 
@@ -26,6 +26,8 @@ TRANSFER_CORNER = "tt"
 DROOP_CORNER    = "fast_hot"
 CURRENT_CORNER  = "tt"
 MODEL_CORNER    = "tt"
+WAKEUP_CORNER   = "slow_cold"
+WAKEUP_CODES    = (0, 4, 63)
 
 
 # ------------------------------------------------------------------------------
@@ -161,6 +163,31 @@ def plot_current(pyplot, spec, target):
     figure.savefig(target, dpi=110)
 
 
+def plot_wakeup(pyplot, spec, target):
+    table = read_table(os.path.join(spec, "wakeup", WAKEUP_CORNER, "wakeup_waves.txt"))
+    for name in ["en"] + [f"{kind}_c{code}" for code in WAKEUP_CODES for kind in ("aout", "tap")]:
+        if name not in table:
+            raise MeasurementError(f"wakeup table: no column '{name}'")
+    time = table["time"]
+    high = max(table["en"])
+    rise = next(time[index] for index in range(1, len(time))
+                if table["en"][index] > high / 2 >= table["en"][index - 1])
+    figure, axis = pyplot.subplots(figsize=(7, 3.8))
+    for code in WAKEUP_CODES:
+        line, = axis.plot([(moment - rise) * 1e6 for moment in time], [value * 1e3 for value in table[f"aout_c{code}"]],
+                          linewidth=1, label=f"AOUT, code {code}")
+        axis.plot([(moment - rise) * 1e6 for moment in time], [value * 1e3 for value in table[f"tap_c{code}"]],
+                  linewidth=0.8, linestyle="--", color=line.get_color())
+    axis.set_xlim(-1, 8)
+    axis.set_xlabel("time after EN rises (us)")
+    axis.set_ylabel("voltage (mV)")
+    axis.set_title(f"Wake from the parked state, AOUT (solid) and TAP (dashed), {WAKEUP_CORNER}", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=110)
+
+
 def main(arguments):
     if len(arguments) != 2:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
@@ -174,6 +201,7 @@ def main(arguments):
         plot_transfer(pyplot, spec, os.path.join(folder, "transfer_tt.png"))
         plot_droop(pyplot, spec, os.path.join(folder, "droop.png"))
         plot_current(pyplot, spec, os.path.join(folder, "current_tt.png"))
+        plot_wakeup(pyplot, spec, os.path.join(folder, "wakeup_slow_cold.png"))
     except (MeasurementError, StopIteration) as problem:
         print(f"plot_datasheet: {problem or 'an event was not found'}", file=sys.stderr)
         return 1

@@ -431,9 +431,9 @@ assembly of the whole macro and are not built yet.
 One reviewer who had no part in the plan read the specification and the whole
 plan with its sections on the select core, droop and supply, the modes, the
 sequencer's current and the second channel, and worked cases through them by
-hand. The table gives the findings. P1, P2, P3, P5 and P6 belong to later
-steps (the modes with the leaner sequencer, and the second channel) and are
-not built yet.
+hand. The table gives the findings. P5 belongs to the second channel and is
+not built yet. The results of P1, P2, P3 and P6 are those of the logic and
+flow benches of the revision with the refresh modes.
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +454,10 @@ not built yet.
        its stages and the previous value read 0 and the catcher is cleared.
      - The sequencer bench at the minimum widths and with writes from an
        unrelated host clock.
-     - Not built yet.
+     - The synchroniser is clocked from the caught edge until the catcher's
+       clear has been released and one more edge has sampled code_we, so a
+       glitch costs three clocked edges. The logic bench, with 50 writes from
+       a 7.3 MHz host clock at minimum widths and gaps, printed no failure.
    * - P2
      - Serious
      - A catcher cleared by reset loses a strobe still high at release, and
@@ -462,7 +465,7 @@ not built yet.
      - Reset clears the catcher, and the synchroniser is clocked through
        reset and three edges after release.
      - The two reset cases of the sequencer bench.
-     - Not built yet.
+     - Both reset cases pass in the logic bench (no failure).
    * - P3
      - Serious
      - Of the sequencer's 655.9 nW, 404.6 nW lies outside the five
@@ -471,7 +474,9 @@ not built yet.
      - A target of 0.25 uA and a third change, the free clock reaching its
        sinks with at most one buffer.
      - The flow bench's current and its split.
-     - Not built yet. sequencer_current stays pending at 0.364 uA.
+     - The free clock reaches one counter stage and one clock gate with no
+       buffer. The flow bench printed 0.175 uA (sequencer_current and
+       sequencer_current_low met). sequencer_current stays pending at 0.364 uA.
    * - P4
      - Serious
      - Once the select core is drawn, the model's block runs simulate its
@@ -495,9 +500,209 @@ not built yet.
      - load clears the ripple stages asynchronously, timed by recovery and
        removal checks.
      - The sequencer bench's restarts at every prescaler state.
-     - Not built yet.
+     - The whole period counter is a ripple counter cleared by a restart flop
+       on the falling edge, with about 498 ns of recovery and removal margin.
+       Restarts from every state of its five lowest stages pass in the logic
+       bench.
 
-6. Runs behind the tables
+6. Review of the select-core revision and of the plan for the wake-up and the macro
+------------------------------------------------------------------------------------
+
+The select-core revision was rerun on a clean clone and read, and one more
+reviewer then read the specification with the changed plan for the wake-up
+and the macro. The table gives both sets of findings. E1, E3 to E7, Q3, Q4 and
+Q6 belong to the assembled macro and are not built yet. The results of E2, Q1,
+Q2 and Q5 are those of single-corner runs of this revision on the extracted
+cores (``signoff sim signoff/windowhold_dac.toml BENCH --corner CORNER``) and
+of the flow bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 22 18 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - E1
+     - Serious
+     - HOLD's top plate is open to metal5 of the level above, which couples
+       about 336 fF under full cover.
+     - A metal5 shield on VSS over HOLD, an abstract that gives it, and an
+       aggressor bench.
+     - The aggressor bench of the macro and the lef check.
+     - Not built yet.
+   * - E2
+     - Serious
+     - AOUT rises to 0.58 to 0.63 V about 1 us after EN at every code and
+       arrives at code 0 only 3.76 us after EN at slow_cold.
+     - The amplifier wakes without the excursion, monotonically from VSS.
+     - The wakeup bench at every corner, the modes run.
+     - Open. The wakeup bench reproduces it on the whole circuit (698 mV at
+       code 0, arrival 3.66 us, slow_cold). The cause is the amplifier's own
+       wake, not TAP. Three schematic attempts are recorded in the failure
+       note on the wake-up, and wakeup_peak, wakeup_arrival and
+       modes_wakeup_peak are on the pending list.
+   * - E3 to E7
+     - Minor
+     - Supply-coupling assumptions, three wrong netlist statements, a second
+       helper set in the hold core's script, sizes without a reason, and the
+       overlap of a tree level's select lines.
+     - Repaired in the documents, netlists and layout script at the macro
+       assembly.
+     - None needed, and DRC, LVS and the rows of the hold core for E5.
+     - Not built yet.
+   * - Q1
+     - Serious
+     - An amplifier-only bench with a tap from a source cannot show the tap's
+       own start.
+     - The wakeup bench runs the whole circuit with both extracted cores, the
+       real reference through 200 ohm and EN.
+     - The wakeup bench, the modes run.
+     - Built. TAP leaves VREF within 0.1 us of EN at every code, so the
+       excursion is the amplifier's.
+   * - Q2
+     - Serious
+     - A wake of 1 us and a slew of 0.3 V/us leave no room in a 3 us arrival.
+     - A wake within 0.7 us and a slew of at least 0.5 V/us at slow_cold, an
+       arrival row of 3.5 us, and both stability rows rerun at the new
+       unity-gain frequency.
+     - The wakeup bench, the stability rows.
+     - Open with E2. The landed amplifier wakes in about 0.85 us and is
+       unchanged, so its stability rows stand.
+   * - Q3, Q4, Q6
+     - Serious, minor
+     - The shield left HOLD's route and the Miller capacitor open; the model
+       would be compared with a netlist that exists nowhere; the macro must
+       draw the tie of FB to AOUT.
+     - Section 8.5 of the plan.
+     - The aggressor bench, model_agreement and the macro's LVS.
+     - Not built yet.
+   * - Q5
+     - Serious
+     - The modes step would have revised the 0.3 uA row.
+     - The 0.3 uA row stays and sequencer_current_low holds 0.25 uA.
+     - The flow bench.
+     - Both rows met at 0.175 uA.
+   * - Q7
+     - Minor
+     - aout_error leaves out the codes below 4.
+     - The modes run prints the wake-up's peak and arrival in every window.
+     - The modes run.
+     - Built. The code-0 window shows the excursion of E2.
+   * - Q8
+     - Minor
+     - The modes run is the longest bench.
+     - The mode fault is aimed at the logic bench.
+     - CI's wall clock.
+     - The modes run takes about 5 minutes a corner on the extracted cores.
+
+7. Review of the modes plan
+---------------------------
+
+One reviewer who had no part in the plan read the specification and the plan
+with its concrete short window (EN 0 to 12, SAMPLE 4 to 8 as first planned), the new mode
+inputs, the 12-bit co-simulation vector and the low-current clocking, and
+worked cases through them by hand and with behavioural models of its own. The
+table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 22 18 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - M1
+     - Serious
+     - A follower with 55 degrees of margin rings 1 to 2 LSB above the tap
+       after slewing, so a design that meets every stability row can still
+       fail the wake-up peak.
+     - The peak is bounded directly on the whole circuit by wakeup_peak and
+       modes_wakeup_peak, rather than by a higher margin floor.
+     - The wakeup bench and the modes run.
+     - The landed amplifier has 88 to 95 degrees. Its peak fails through E2.
+   * - M2
+     - Serious
+     - Counting every period's spacing in the whole circuit would take about
+       77 minutes a corner.
+     - The logic bench counts every period and both window lengths exactly,
+       and the modes run holds the 1024-cycle short mode.
+     - The logic bench, CI's wall clock.
+     - Built. The logic bench counts 2 to 19 spacings in each of the eight
+       modes.
+   * - M3
+     - Serious
+     - The 8192-cycle period is allowed on a droop figure that a 4.1 ms deck
+       cannot print.
+     - The droop deck holds 8.2 ms, and rows droop_2ms, droop_4ms and
+       droop_8ms hold each allowed period at fast_hot.
+     - The droop bench at fast_hot.
+     - Built. 0.349 LSB over 8.192 ms in the last sign-off run.
+   * - M4
+     - Serious
+     - A catcher whose clear flop stops with the synchroniser can stay held
+       in clear after a glitch, or lose a strobe that rises at the second
+       gated edge.
+     - The synchroniser stays clocked one edge after the clear is released.
+     - The logic bench's glitch cases, each followed by a write.
+     - Built. A glitch costs three edges, and the write after it is taken.
+   * - M5
+     - Minor
+     - A 5 ns glitch across a clock edge is sampled as a write.
+     - The datasheet states it (section 3.2).
+     - None needed.
+     - Stated.
+   * - M6
+     - Minor
+     - The name short is a C++ keyword, and Verilator warns under -Wall.
+     - The benches' build shows no warning, and the name is kept.
+     - The co-simulation and logic bench builds.
+     - Both build.
+   * - M7
+     - Minor
+     - The elaboration checks could pass a short window whose SAMPLE falls
+       only 2 cycles before EN.
+     - The full window's checks apply to the short parameters too.
+     - Elaboration of wh_sequencer.
+     - Built.
+   * - M8
+     - Minor
+     - Writes at the interface's maximum rate restart every window before
+       SAMPLE rises.
+     - The datasheet states that a write is sampled only if the next write
+       rises at least 22 cycles later.
+     - None needed.
+     - Stated in section 3.2 of the datasheet.
+   * - M9
+     - Minor
+     - A write detected at the edge where EN falls parks the amplifier for
+       one or two cycles only.
+     - The wake from such a short park is part of E2's repair.
+     - A wakeup case with a one-cycle park, with E2.
+     - Open with E2.
+   * - M10
+     - Minor
+     - The peak and arrival count the amplifier's static offset.
+     - None. The rows are judged at nominal, where the systematic offset is
+       below 0.3 mV, and the datasheet states that the offset adds under
+       mismatch.
+     - None needed.
+     - Stated.
+   * - M11
+     - Minor
+     - The ripple clear's alignment and the counter's reset were left open.
+     - The clear is released on the falling edge after the window-start
+       edge, and reset holds it.
+     - The logic bench's spacing and restart cases, the reset test.
+     - Built. No failure and no unknown output.
+
+8. Runs behind the tables
 -------------------------
 
 The headroom figures were printed by ``make headroom`` on the hold core's

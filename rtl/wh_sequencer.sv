@@ -8,7 +8,7 @@ module wh_sequencer #(
   parameter int          SAMPLE_OFF       = 19,
   parameter int          EN_OFF           = 24,
   parameter int          SHORT_SAMPLE_ON  = 4,
-  parameter int          SHORT_SAMPLE_OFF = 8,
+  parameter int          SHORT_SAMPLE_OFF = 7,
   parameter int          SHORT_EN_OFF     = 12,
   parameter logic [5:0]  RESET_CODE       = 6'd0
 ) (

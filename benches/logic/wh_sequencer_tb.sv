@@ -20,7 +20,7 @@ module wh_sequencer_tb;
   localparam int         SAMPLE_OFF       = 19;
   localparam int         EN_OFF           = 24;
   localparam int         SHORT_SAMPLE_ON  = 4;
-  localparam int         SHORT_SAMPLE_OFF = 8;
+  localparam int         SHORT_SAMPLE_OFF = 7;
   localparam int         SHORT_EN_OFF     = 12;
 
   localparam real        CLOCK_NS         = 1000.0;

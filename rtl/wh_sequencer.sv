@@ -36,13 +36,16 @@ module wh_sequencer #(
   localparam logic [BASE_WIDTH-1:0] SHORT_EN_OFF_LAST     = BASE_WIDTH'(SHORT_EN_OFF - 1);
 
   // Parameter checks
-  if (SAMPLE_ON < 1 || SAMPLE_ON >= SAMPLE_OFF || SAMPLE_OFF + 4 > EN_OFF || EN_OFF >= PERIOD) begin : bad_timing
-    $error("wh_sequencer: SAMPLE must rise after cycle 0 and fall 4 cycles before EN, inside the period");
+  // SAMPLE may not rise before cycle 4, the amplifier's arrival from the park.
+  // It falls 5 cycles before EN, because a lead of exactly 4 cycles is lost by
+  // the skew between the two edges.
+  if (SAMPLE_ON < 4 || SAMPLE_ON >= SAMPLE_OFF || SAMPLE_OFF + 5 > EN_OFF || EN_OFF >= PERIOD) begin : bad_timing
+    $error("wh_sequencer: SAMPLE must rise at cycle 4 or later and fall 5 cycles before EN, inside the period");
   end
 
-  if (SHORT_SAMPLE_ON < 1 || SHORT_SAMPLE_ON >= SHORT_SAMPLE_OFF || SHORT_SAMPLE_OFF + 4 > SHORT_EN_OFF ||
+  if (SHORT_SAMPLE_ON < 4 || SHORT_SAMPLE_OFF < SHORT_SAMPLE_ON + 3 || SHORT_SAMPLE_OFF + 5 > SHORT_EN_OFF ||
       SHORT_EN_OFF > 12 || SHORT_EN_OFF > EN_OFF) begin : bad_short_timing
-    $error("wh_sequencer: the short window must fit in 12 cycles and the full window, with SAMPLE falling 4 cycles before EN");
+    $error("wh_sequencer: the short window must fit in 12 cycles, sample for 3, and drop SAMPLE 5 cycles before EN");
   end
 
   if (PERIOD != (1 << BASE_WIDTH) || PERIOD < 32) begin : bad_period
